@@ -1,0 +1,44 @@
+# squelchtap-pulser
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := pg_bias pg_delay_stage pg_edge pg_driver pg_bridge
+LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/squelchtap.toml
+
+.PHONY: all build test signoff check demo clean
+
+all: build
+
+build: $(LEAF_NETLISTS) build/seq/sequencer.spice
+
+# Netlist each leaf schematic
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
+	@grep -qi '^\*\*\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Synthesize the sequencer and convert it to SPICE
+build/seq/sequencer.v: rtl/sequencer.sv flow/synth.ys
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -s flow/synth.ys
+
+build/seq/sequencer.spice: build/seq/sequencer.v squelchtap/netlist.py
+	$(PYTHON) -m squelchtap.netlist $< -o $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: build test signoff
+
+# Run one event at typical and plot it
+demo: build
+	signoff sim $(CONFIG) event --corner tt
+	$(PYTHON) -m squelchtap.plot event build/demo/event.png
+
+clean:
+	rm -rf build

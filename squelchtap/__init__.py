@@ -1,0 +1,1 @@
+"""squelchtap-pulser measurement and netlist tools"""
