@@ -23,7 +23,7 @@ PULSE_PERIOD = 10e-6
 
 # Sequencer and core probes
 PROBES = {
-    "busy": "v(busy)", "req": "v(req)", "gclk": "v(xtop.xseq.gated_clk)",
+    "busy": "v(busy)", "req": "v(req)", "gclk": "v(xtop.xseq.gated_clock)",
     "legp": "v(xtop.xcore.xout.legp)", "legn": "v(xtop.xcore.xout.legn)",
 }
 
