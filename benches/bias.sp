@@ -24,8 +24,8 @@ Cwvbn vbn 0 6f
 Cwvcn vcn 0 6f
 
 * Starving current probe: cascode and source of one stage, drain held at vdd/2
-XMprobe_c probe vcn probe_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMprobe_s probe_s vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMprobe_c probe vcn probe_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMprobe_s probe_s vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 .ends wake
 
 Xcode0 vdd bias_en 0 ibias0 vbn0 vcn0 probe0 wake

@@ -23,9 +23,9 @@ XMheader vdd_sw enable_b vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=48 nf=12
 * Local reservoir, so a lobe droops vdd_sw by under 10%
 XCreserve vdd_sw vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
 
-* Coupling capacitors, about 3 pF each
-XCoutp legp outp sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1
-XCoutn legn outn sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1
+* Coupling capacitors, about 2.4 pF each
+XCoutp legp outp sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1
+XCoutn legn outn sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1
 
 * Estimated wire loads
 * Driver to tap gate, about 20 um of wide metal

@@ -137,16 +137,23 @@ def search(context, name="pulse", with_gates=True):
     """Fire both polarities at every trim code, and return the figures by code and the chosen code."""
     blocks = "\n".join(code_block(code, context.vdd, name, saved_vectors(with_gates)) for code in CODES)
     context.simulate(name, core_deck(context, blocks, with_gates))
-    results = {}
+    results, unusable = {}, []
     for code in CODES:
         table = measure.read_table(context.folder / f"{name}_code{code}.txt")
         positive = polarity_figures(table, 0.0, context.vdd, with_gates)
         negative = polarity_figures(table, HALF, context.vdd, with_gates)
-        if positive["sign"] != 1 or negative["sign"] != -1:
-            raise BenchError(f"code {code}: pulses came out with signs {positive['sign']} and {negative['sign']}, not +1 and -1")
-        results[code] = (positive, negative)
         say(f"code {code}: {positive['pp_mv']:.0f}/{negative['pp_mv']:.0f} mVpp, PSD peak {positive['psd_ghz']:.2f}/"
             f"{negative['psd_ghz']:.2f} GHz, lobes {positive['lobe1_ps']:.0f}/{positive['lobe2_ps']:.0f} ps")
+
+        # Keep a code whose pulses come out with the wrong sign out of the choice
+        if positive["sign"] != 1 or negative["sign"] != -1:
+            say(f"code {code}: signs {positive['sign']} and {negative['sign']}, not +1 and -1; not a candidate")
+            unusable.append(code)
+            continue
+        results[code] = (positive, negative)
+    figure("unusable_codes", len(unusable))
+    if not results:
+        raise BenchError("no trim code gave pulses of both signs")
     chosen = measure.choose_code({code: (pair[0]["psd_ghz"], pair[1]["psd_ghz"]) for code, pair in results.items()})
     return results, chosen
 

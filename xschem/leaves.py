@@ -25,10 +25,10 @@ DELAY_STAGE = {
         ("Mreset", "pfet_01v8", ("mid", "in", "vdd", "vdd"), 0.6, 0.15, 1, "unstarved reset of mid; on while asleep"),
         ("Mcascode", "nfet_01v8", ("mid", "vcn", "upper", "vss"), 4.0, 0.15, 2, "shared drain keeps mid small; grounded vcn cuts the stage"),
         ("Mswitch", "nfet_01v8", ("upper", "in", "source", "vss"), 2.0, 0.15, 1, "small drop at the starving current"),
-        ("Msource", "nfet_01v8", ("source", "vbn", "vss", "vss"), 28.0, 0.5, 4, "16 times the base segment: about 160 uA at code 0"),
+        ("Msource", "nfet_01v8", ("source", "vbn", "vss", "vss"), 44.0, 0.5, 8, "25 times the base segment: about 250 uA at code 0"),
         # Restoring inverter
         ("Mrestore_n", "nfet_01v8", ("out", "mid", "vss", "vss"), 0.42, 0.15, 1, "small, keeps mid light"),
-        ("Mrestore_p", "pfet_01v8_hvt", ("out", "mid", "vdd", "vdd"), 3.0, 0.15, 1, "hvt, off while asleep; drives the starved edge of out"),
+        ("Mrestore_p", "pfet_01v8_hvt", ("out", "mid", "vdd", "vdd"), 6.0, 0.15, 2, "hvt, off while asleep; drives the starved edge of out into about 15 fF"),
     ],
 }
 
@@ -63,8 +63,8 @@ EDGE_P = "pfet_01v8"
 EDGE = {
     "title": "pg_edge: tap logic",
     "note": ["tap_a and tap_c are active low, tap_b and tap_d active high. A and C turn on from the",
-             "true copies (t1d, t2d) and off from the complements (t2b, t3b), which also turn on",
-             "B and D. Each lobe is one inverter shorter than a stage, and each hand-over is at equal depth."],
+             "true copies (t1d, t2d) and off from the delayed complements (t2l, t3l), which also turn on",
+             "B and D. Each lobe lasts about one stage, and each hand-over is at equal depth."],
     "pins": [("vdd", "io"), ("vss", "io"), ("t1", "in"), ("t2", "in"), ("t3", "in"), ("arm", "in"), ("pol_q", "in"),
              ("tap_a", "out"), ("tap_b", "out"), ("tap_c", "out"), ("tap_d", "out")],
     "devices": [],
@@ -76,6 +76,9 @@ for tap in ("1", "2", "3"):
         (f"Mt{tap}_in_p", "pfet_01v8", (f"t{tap}b", f"t{tap}", "vdd", "vdd"), 5.0, 0.15, 1, "on while asleep"),
         (f"Mt{tap}_true_n", "nfet_01v8", (f"t{tap}d", f"t{tap}b", "vss", "vss"), 4.0, 0.15, 1, "drives two inputs; its delay is what each lobe loses"),
         (f"Mt{tap}_true_p", "pfet_01v8_hvt", (f"t{tap}d", f"t{tap}b", "vdd", "vdd"), 8.0, 0.15, 2, "hvt, off while asleep"),
+        # Always-on pass gate: delays the complement by about one inverter without inverting it
+        (f"Mt{tap}_pass_n", "nfet_01v8", (f"t{tap}l", "vdd", f"t{tap}b", "vss"), 4.0, 0.15, 1, "matches the delay of the true inverter"),
+        (f"Mt{tap}_pass_p", "pfet_01v8", (f"t{tap}l", "vss", f"t{tap}b", "vdd"), 8.0, 0.15, 2, "matches the delay of the true inverter"),
     ]
 
 EDGE["devices"] += [
@@ -121,18 +124,20 @@ def inverter(name, out, source, n_width, p_width, p_model, reason):
 # Pull-up taps, active low: A = enable0 t1 !t2 + enable1 t2 !t3, C with the enables swapped.
 # One NAND3 window per polarity, then NAND2 and an inverter, so that no stack is shared.
 HVT = "pfet_01v8_hvt"
-for tap, (pol0, pol1) in (("a", (("t1d", "t2b"), ("t2d", "t3b"))), ("c", (("t2d", "t3b"), ("t1d", "t2b")))):
+for tap, (pol0, pol1) in (("a", (("t1d", "t2l"), ("t2d", "t3l"))), ("c", (("t2d", "t3l"), ("t1d", "t2l")))):
     EDGE["devices"] += gate("nand", f"window{tap}0", f"window{tap}0_b", [pol0[0], pol0[1], "enable0"], 3.0, 2.0, EDGE_P,
                             "late input at the output; idle output high, no drop asleep")
     EDGE["devices"] += gate("nand", f"window{tap}1", f"window{tap}1_b", [pol1[0], pol1[1], "enable1"], 3.0, 2.0, EDGE_P,
                             "late input at the output; idle output high, no drop asleep")
-    EDGE["devices"] += gate("nand", f"either{tap}", f"either{tap}", [f"window{tap}0_b", f"window{tap}1_b"], 3.0, 3.0, HVT,
-                            "idle output low, so hvt pull-ups")
+    # The first-lobe window of either polarity takes the input next to the output
+    first, second = (f"window{tap}0_b", f"window{tap}1_b") if tap == "a" else (f"window{tap}1_b", f"window{tap}0_b")
+    EDGE["devices"] += gate("nand", f"either{tap}", f"either{tap}", [first, second], 2.0, 6.0, HVT,
+                            "idle output low, so hvt pull-ups, wide for the turn-on edge")
     EDGE["devices"] += inverter(f"out{tap}", f"tap_{tap}", f"either{tap}", 2.0, 4.0, EDGE_P, "drives the tap driver; on while asleep")
 
 # Pull-down taps, active high: B = enable0 t2 + enable1 t3, D with the enables swapped.
 # The late complements turn B and D on at the depth that turns A and C off.
-for tap, (pol0, pol1) in (("b", ("t2b", "t3b")), ("d", ("t3b", "t2b"))):
+for tap, (pol0, pol1) in (("b", ("t2l", "t3l")), ("d", ("t3l", "t2l"))):
     EDGE["devices"] += gate("nor", f"step{tap}0", f"step{tap}0", [pol0, "enable0_b"], 1.0, 4.0, HVT,
                             "late input at the output; idle output low, so hvt")
     EDGE["devices"] += gate("nor", f"step{tap}1", f"step{tap}1", [pol1, "enable1_b"], 1.0, 4.0, HVT,
@@ -141,12 +146,12 @@ for tap, (pol0, pol1) in (("b", ("t2b", "t3b")), ("d", ("t3b", "t2b"))):
                             "idle output high, no drop asleep")
     EDGE["devices"] += inverter(f"out{tap}", f"tap_{tap}", f"either{tap}_b", 2.0, 4.0, HVT, "drives the tap driver; hvt, off while asleep")
 
-# Dummy inputs so that t1b, t2b, t3b and t1d, t2d, t3d carry equal loads
+# Dummy inputs so that t1l, t2l, t3l and t1d, t2d, t3d carry equal loads
 EDGE["devices"] += [
     ("Mdummy_t3d_n", "nfet_01v8", ("vss", "t3d", "vss", "vss"), 6.0, 0.15, 1, "gate area of the two inputs on t1d"),
     ("Mdummy_t3d_p", "pfet_01v8", ("vdd", "t3d", "vdd", "vdd"), 4.0, 0.15, 1, "gate area of the two inputs on t1d"),
-    ("Mdummy_t1b_n", "nfet_01v8", ("vss", "t1b", "vss", "vss"), 8.0, 0.15, 2, "gate area of the four inputs on t2b"),
-    ("Mdummy_t1b_p", "pfet_01v8", ("vdd", "t1b", "vdd", "vdd"), 12.0, 0.15, 2, "gate area of the four inputs on t2b"),
+    ("Mdummy_t1l_n", "nfet_01v8", ("vss", "t1l", "vss", "vss"), 8.0, 0.15, 2, "gate area of the four inputs on t2l"),
+    ("Mdummy_t1l_p", "pfet_01v8", ("vdd", "t1l", "vdd", "vdd"), 12.0, 0.15, 2, "gate area of the four inputs on t2l"),
 ]
 
 DRIVER = {
