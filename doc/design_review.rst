@@ -42,8 +42,10 @@ not built yet says so, and stands in ``signoff/pending``.
      - major
      - The reference diode, its trim segments and vbn stay biased by the bench
        current while asleep. Power-down grounds only vcn.
-     - ``bias.bias_settle_ns`` (codes 0 and 7, 0.25 pF on the ibias source)
-       and ``event.wake_ns`` with the same pin load.
+     - ``bias.vcn_settle_ns_code0``, ``bias.vcn_settle_ns_code7`` and
+       ``bias.starve_settle_ns_code0`` and ``_code7`` (0.25 pF on the ibias
+       source), and ``event.wake_ns`` with the same pin load. At tt vcn settles
+       in 6.9 ns, past the 6 ns of the plan, and the starving current in 4.9 ns.
    * - R4
      - Requests 3 ns apart with opposite polarity: the second one overwrites
        the captured pol, so the one pulse fired has the wrong polarity.
@@ -68,6 +70,8 @@ not built yet says so, and stands in ``signoff/pending``.
      - minor
      - An overlap of at most 20 ps on each leg is allowed and measured.
      - ``pulse.leg_overlap_ps`` from the tap gate waveforms, worst at ff_cold.
+       At tt the overlap is 36 ps (43 ps over all codes), past the 20 ps
+       allowed, and stays open.
    * - S1
      - While asleep, req rises with pol = 0, falls 1 ns later and rises again
        at 3 ns with pol = 1. The second edge must be ignored, but a pol
@@ -76,4 +80,5 @@ not built yet says so, and stands in ``signoff/pending``.
      - major
      - The captured pol can change only while busy is low.
      - The event bench sends exactly this sequence, and ``event.good_events``
-       counts the first pulse only if it is positive.
+       counts the first pulse only if it is positive. At tt it gives
+       ``good_events = 2`` and ``ignored_requests = 1``.

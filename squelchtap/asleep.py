@@ -14,7 +14,9 @@ BLOCKS = ["bias", "delay", "edge", "output", "sequencer"]
 def deck(context):
     vdd = context.vdd
     bench_cells = context.kit_cells([pulse.BUFFER])
-    clock = f"PULSE(0 {vdd:g} 2n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})"
+    # A high time of exactly half a period minus the edge puts two breakpoints a rounding
+    # error apart, which ends the run with a time step too small; keep them 40 ps apart
+    clock = f"PULSE(0 {vdd:g} 2n 60p 60p {PERIOD / 2 - 100e-12:.4g} {PERIOD:.4g})"
     supplies = "\n".join(f"Vsupply_{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS)
     saved = " ".join(f"i(vsupply_{block})" for block in BLOCKS)
     return f"""* squelchtap asleep currents

@@ -31,7 +31,9 @@ PROBES = {
 def top_deck(context, code):
     vdd = context.vdd
     bench_cells = context.kit_cells([pulse.BUFFER])
-    clock = f"PULSE(0 {vdd:g} {FIRST_EDGE:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})"
+    # A high time of exactly half a period minus the edge puts two breakpoints a rounding
+    # error apart, which ends the run with a time step too small; keep them 40 ps apart
+    clock = f"PULSE(0 {vdd:g} {FIRST_EDGE:.4g} 60p 60p {PERIOD / 2 - 100e-12:.4g} {PERIOD:.4g})"
     request = [(0, 0)]
     polarity = [(0, 0)]
     for rise, fall, level in REQUESTS:

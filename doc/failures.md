@@ -25,3 +25,15 @@ The pulse was 24 mV instead of about 500 mV because tap A never turned fully on.
 ## PSD peak at the low edge of the band
 
 The delay line runs slower than planned. Each stage has about 90 ps of fixed delay, because the hvt pfet of the restoring inverter trips only when mid has fallen to about 0.5 V, so the trim moves the stage delay only from about 129 ps (code 0) to 157 ps (code 7). At tt the PSD peak is 3.31 GHz at code 0, the fastest code, against the specification's band of 3.1 to 5.0 GHz, and the slow corners fall below the band. This is open and stands in signoff/pending.
+
+## Tap windows too narrow for the logic
+
+The first-lobe tap of one polarity failed at the shorter trim codes, where the window of about 100 ps is too short for the hvt pull-up of the NAND2 that merges the two polarity windows. At tt codes 0 to 2 give no negative pulse and the trim search leaves them out (pulse bench, `unusable_codes = 3`), and at ff_hot the event pulses are 28 mVpp (event bench). An always-on pass gate now delays the complement of each delay tap by about one inverter, so each window lasts about one stage. This is open: the window logic needs fewer hvt pull-ups on its turn-on edges.
+
+## Leg overlap past the plan
+
+The pull-up and pull-down of a leg overlap for 36 ps at the chosen code and 43 ps over all codes at tt (pulse bench), against the 20 ps that the plan allows. The A and C turn-off path through the NAND3 and NAND2 is slower than the B and D turn-on path through the two NOR gates. This is open.
+
+## Bench clock ended a run
+
+The per-block asleep bench stopped at 132 ns with a time step too small. The bench clock had a high time of exactly half a period minus one edge, so two breakpoints fell a rounding error apart. The clock of the asleep and event benches now keeps them 40 ps apart.
