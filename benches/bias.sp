@@ -23,9 +23,9 @@ Xstage4 vdd 0 0 vbn vcn out4 pg_delay_stage
 Cwvbn vbn 0 6f
 Cwvcn vcn 0 6f
 
-* Starving current probe: cascode and source of one stage, drain held at vdd/2
+* Starving current probe: Mcascode and Msource of pg_delay_stage, drain held at vdd/2
 XMprobe_c probe vcn probe_s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMprobe_s probe_s vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XMprobe_s probe_s vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 .ends wake
 
 Xcode0 vdd bias_en 0 ibias0 vbn0 vcn0 probe0 wake

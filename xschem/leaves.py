@@ -24,8 +24,9 @@ DELAY_STAGE = {
         # the wide source drain nor the cascode shares charge with mid at turn-on
         ("Mreset", "pfet_01v8", ("mid", "in", "vdd", "vdd"), 0.6, 0.15, 1, "unstarved reset of mid; on while asleep"),
         ("Mcascode", "nfet_01v8", ("mid", "vcn", "upper", "vss"), 4.0, 0.15, 2, "shared drain keeps mid small; grounded vcn cuts the stage"),
+        ("Mprecharge", "pfet_01v8", ("upper", "in", "vdd", "vdd"), 0.42, 0.15, 1, "minimum; sets upper between pulses so each edge starts alike"),
         ("Mswitch", "nfet_01v8", ("upper", "in", "source", "vss"), 2.0, 0.15, 1, "small drop at the starving current"),
-        ("Msource", "nfet_01v8", ("source", "vbn", "vss", "vss"), 44.0, 0.5, 8, "25 times the base segment: about 250 uA at code 0"),
+        ("Msource", "nfet_01v8", ("source", "vbn", "vss", "vss"), 48.0, 0.5, 8, "48 times the base segment: about 480 uA at code 0"),
         # Restoring inverter
         ("Mrestore_n", "nfet_01v8", ("out", "mid", "vss", "vss"), 0.42, 0.15, 1, "small, keeps mid light"),
         ("Mrestore_p", "pfet_01v8_hvt", ("out", "mid", "vdd", "vdd"), 6.0, 0.15, 2, "hvt, off while asleep; drives the starved edge of out into about 15 fF"),
@@ -38,8 +39,8 @@ BIAS = {
              ("trim2", "in"), ("vbn", "out"), ("vcn", "out")],
     "devices": [
         # Reference segments, biased by the bench current asleep or awake
-        ("Mswitch_base", "nfet_01v8", ("ibias", "vdd", "vbn", "vss"), 1.75, 0.15, 1, "always on; same drop per um as the trim switches"),
-        ("Mref_base", "nfet_01v8", ("vbn", "vbn", "vss", "vss"), 1.75, 0.5, 1, "base segment, sets the code-0 current"),
+        ("Mswitch_base", "nfet_01v8", ("ibias", "vdd", "vbn", "vss"), 1.0, 0.15, 1, "always on; same drop per um as the trim switches"),
+        ("Mref_base", "nfet_01v8", ("vbn", "vbn", "vss", "vss"), 1.0, 0.5, 1, "base segment, sets the code-0 current"),
         ("Mswitch_trim0", "nfet_01v8", ("ibias", "trim0", "seg0", "vss"), 0.5, 0.15, 1, "scaled with its segment"),
         ("Mref_trim0", "nfet_01v8", ("seg0", "vbn", "vss", "vss"), 0.5, 0.5, 1, "trim weight 1"),
         ("Mswitch_trim1", "nfet_01v8", ("ibias", "trim1", "seg1", "vss"), 1.0, 0.15, 1, "scaled with its segment"),
@@ -51,7 +52,7 @@ BIAS = {
         ("Menable_p", "pfet_01v8", ("enable_b", "bias_en", "vdd", "vdd"), 0.84, 0.15, 1, "on while asleep"),
         # Cascode bias branch, fed from vdd only while awake
         ("Mfeed", "pfet_01v8_hvt", ("vcn", "enable_b", "vdd", "vdd"), 2.0, 0.5, 1, "about 100 uA while awake, charges the vcn reservoir in a few ns"),
-        ("Mdiode", "nfet_01v8", ("vcn", "vcn", "vss", "vss"), 1.5, 1.0, 1, "sets vcn near 1.15 V, well above the cascode gate drop"),
+        ("Mdiode", "nfet_01v8", ("vcn", "vcn", "vss", "vss"), 1.5, 1.0, 1, "sets vcn near 1.2 V, well above the cascode gate drop"),
         ("Mclamp", "nfet_01v8", ("vcn", "enable_b", "vss", "vss"), 0.42, 0.15, 1, "grounds vcn while asleep"),
         # Reservoirs against the kick of the four stages
         ("Mreserve", "nfet_01v8", ("vss", "vbn", "vss", "vss"), 8.0, 8.0, 1, "gate capacitor, about 0.5 pF; vbn stays biased asleep"),
@@ -59,52 +60,24 @@ BIAS = {
     ],
 }
 
-EDGE_P = "pfet_01v8"
 EDGE = {
     "title": "pg_edge: tap logic",
-    "note": ["tap_a and tap_c are active low, tap_b and tap_d active high. A and C turn on from the",
-             "true copies (t1d, t2d) and off from the delayed complements (t2l, t3l), which also turn on",
-             "B and D. Each lobe lasts about one stage, and each hand-over is at equal depth."],
+    "note": ["Pass gates on pol_q steer the delay taps to each tap gate before any pulse is formed, so only",
+             "edges pass through them. tap_a and tap_c are active low, tap_b and tap_d active high. A window",
+             "turns on from the true copy of one delay tap and off from the delayed complement of the next,",
+             "which also turns on the step, so each hand-over is at equal depth."],
     "pins": [("vdd", "io"), ("vss", "io"), ("t1", "in"), ("t2", "in"), ("t3", "in"), ("arm", "in"), ("pol_q", "in"),
              ("tap_a", "out"), ("tap_b", "out"), ("tap_c", "out"), ("tap_d", "out")],
     "devices": [],
 }
-
-for tap in ("1", "2", "3"):
-    EDGE["devices"] += [
-        (f"Mt{tap}_in_n", "nfet_01v8", (f"t{tap}b", f"t{tap}", "vss", "vss"), 2.5, 0.15, 1, "same load on every delay tap; drives five inputs"),
-        (f"Mt{tap}_in_p", "pfet_01v8", (f"t{tap}b", f"t{tap}", "vdd", "vdd"), 5.0, 0.15, 1, "on while asleep"),
-        (f"Mt{tap}_true_n", "nfet_01v8", (f"t{tap}d", f"t{tap}b", "vss", "vss"), 4.0, 0.15, 1, "drives two inputs; its delay is what each lobe loses"),
-        (f"Mt{tap}_true_p", "pfet_01v8_hvt", (f"t{tap}d", f"t{tap}b", "vdd", "vdd"), 8.0, 0.15, 2, "hvt, off while asleep"),
-        # Always-on pass gate: delays the complement by about one inverter without inverting it
-        (f"Mt{tap}_pass_n", "nfet_01v8", (f"t{tap}l", "vdd", f"t{tap}b", "vss"), 4.0, 0.15, 1, "matches the delay of the true inverter"),
-        (f"Mt{tap}_pass_p", "pfet_01v8", (f"t{tap}l", "vss", f"t{tap}b", "vdd"), 8.0, 0.15, 2, "matches the delay of the true inverter"),
-    ]
-
-EDGE["devices"] += [
-    # Polarity enables, static during the pulse
-    ("Mpol_n", "nfet_01v8", ("pol_b", "pol_q", "vss", "vss"), 0.42, 0.15, 1, "minimum, static signal"),
-    ("Mpol_p", "pfet_01v8_hvt", ("pol_b", "pol_q", "vdd", "vdd"), 0.84, 0.15, 1, "hvt, off while asleep with pol_q low"),
-    ("Mnand0_na", "nfet_01v8", ("enable0_b", "arm", "nand0", "vss"), 0.84, 0.15, 1, "minimum stack, static signal"),
-    ("Mnand0_nb", "nfet_01v8", ("nand0", "pol_b", "vss", "vss"), 0.84, 0.15, 1, "minimum stack, static signal"),
-    ("Mnand0_pa", "pfet_01v8", ("enable0_b", "arm", "vdd", "vdd"), 0.84, 0.15, 1, "no drop across it while asleep"),
-    ("Mnand0_pb", "pfet_01v8", ("enable0_b", "pol_b", "vdd", "vdd"), 0.84, 0.15, 1, "no drop across it while asleep"),
-    ("Mnand1_na", "nfet_01v8", ("enable1_b", "arm", "nand1", "vss"), 0.84, 0.15, 1, "minimum stack, static signal"),
-    ("Mnand1_nb", "nfet_01v8", ("nand1", "pol_q", "vss", "vss"), 0.84, 0.15, 1, "minimum stack, static signal"),
-    ("Mnand1_pa", "pfet_01v8", ("enable1_b", "arm", "vdd", "vdd"), 0.84, 0.15, 1, "no drop across it while asleep"),
-    ("Mnand1_pb", "pfet_01v8", ("enable1_b", "pol_q", "vdd", "vdd"), 0.84, 0.15, 1, "no drop across it while asleep"),
-    ("Menable0_n", "nfet_01v8", ("enable0", "enable0_b", "vss", "vss"), 0.84, 0.15, 1, "drives four gate inputs"),
-    ("Menable0_p", "pfet_01v8_hvt", ("enable0", "enable0_b", "vdd", "vdd"), 1.68, 0.15, 1, "hvt, off while asleep"),
-    ("Menable1_n", "nfet_01v8", ("enable1", "enable1_b", "vss", "vss"), 0.84, 0.15, 1, "drives four gate inputs"),
-    ("Menable1_p", "pfet_01v8_hvt", ("enable1", "enable1_b", "vdd", "vdd"), 1.68, 0.15, 1, "hvt, off while asleep"),
-]
+HVT = "pfet_01v8_hvt"
 
 
 def gate(kind, name, out, inputs, n_width, p_width, p_model, reason):
     """Static NAND or NOR; the stacked side is listed from the output down."""
     rows = []
     stack = [out] + [f"{name}_s{index}" for index in range(1, len(inputs))]
-    parallel_n, series_rail = kind == "nor", ("vss" if kind == "nand" else "vdd")
+    series_rail = "vss" if kind == "nand" else "vdd"
     for index, signal in enumerate(inputs):
         below = stack[index + 1] if index + 1 < len(inputs) else series_rail
         if kind == "nand":
@@ -121,47 +94,72 @@ def inverter(name, out, source, n_width, p_width, p_model, reason):
             (f"M{name}_p", p_model, (out, source, "vdd", "vdd"), p_width, 0.15, 1, reason)]
 
 
-# Pull-up taps, active low: A = enable0 t1 !t2 + enable1 t2 !t3, C with the enables swapped.
-# One NAND3 window per polarity, then NAND2 and an inverter, so that no stack is shared.
-HVT = "pfet_01v8_hvt"
-for tap, (pol0, pol1) in (("a", (("t1d", "t2l"), ("t2d", "t3l"))), ("c", (("t2d", "t3l"), ("t1d", "t2l")))):
-    EDGE["devices"] += gate("nand", f"window{tap}0", f"window{tap}0_b", [pol0[0], pol0[1], "enable0"], 3.0, 2.0, EDGE_P,
-                            "late input at the output; idle output high, no drop asleep")
-    EDGE["devices"] += gate("nand", f"window{tap}1", f"window{tap}1_b", [pol1[0], pol1[1], "enable1"], 3.0, 2.0, EDGE_P,
-                            "late input at the output; idle output high, no drop asleep")
-    # The first-lobe window of either polarity takes the input next to the output
-    first, second = (f"window{tap}0_b", f"window{tap}1_b") if tap == "a" else (f"window{tap}1_b", f"window{tap}0_b")
-    EDGE["devices"] += gate("nand", f"either{tap}", f"either{tap}", [first, second], 2.0, 6.0, HVT,
-                            "idle output low, so hvt pull-ups, wide for the turn-on edge")
-    EDGE["devices"] += inverter(f"out{tap}", f"tap_{tap}", f"either{tap}", 2.0, 4.0, EDGE_P, "drives the tap driver; on while asleep")
+def pass_gate(name, side, other, n_gate, p_gate, n_width, p_width, reason):
+    return [(f"M{name}_n", "nfet_01v8", (other, n_gate, side, "vss"), n_width, 0.15, 1, reason),
+            (f"M{name}_p", "pfet_01v8", (other, p_gate, side, "vdd"), p_width, 0.15, 1, reason)]
 
-# Pull-down taps, active high: B = enable0 t2 + enable1 t3, D with the enables swapped.
-# The late complements turn B and D on at the depth that turns A and C off.
-for tap, (pol0, pol1) in (("b", ("t2l", "t3l")), ("d", ("t3l", "t2l"))):
-    EDGE["devices"] += gate("nor", f"step{tap}0", f"step{tap}0", [pol0, "enable0_b"], 1.0, 4.0, HVT,
-                            "late input at the output; idle output low, so hvt")
-    EDGE["devices"] += gate("nor", f"step{tap}1", f"step{tap}1", [pol1, "enable1_b"], 1.0, 4.0, HVT,
-                            "late input at the output; idle output low, so hvt")
-    EDGE["devices"] += gate("nor", f"either{tap}", f"either{tap}_b", [f"step{tap}0", f"step{tap}1"], 2.0, 3.0, EDGE_P,
-                            "idle output high, no drop asleep")
-    EDGE["devices"] += inverter(f"out{tap}", f"tap_{tap}", f"either{tap}_b", 2.0, 4.0, HVT, "drives the tap driver; hvt, off while asleep")
 
-# Dummy inputs so that t1l, t2l, t3l and t1d, t2d, t3d carry equal loads
+# Delay tap buffers, tapered from a light load on the tap. The fifth inverter gives the
+# complement, and an always-on pass gate after the fourth gives the true copy as late.
+# Both paths then hold two hvt rising edges, so they track over the corners.
+for tap in ("1", "2", "3"):
+    EDGE["devices"] += inverter(f"t{tap}_first", f"t{tap}_1", f"t{tap}", 1.0, 2.0, "pfet_01v8",
+                                "same light load on every delay tap; on while asleep")
+    EDGE["devices"] += inverter(f"t{tap}_second", f"t{tap}_2", f"t{tap}_1", 2.0, 4.0, HVT, "taper of 2; hvt, off while asleep")
+    EDGE["devices"] += inverter(f"t{tap}_third", f"t{tap}_3", f"t{tap}_2", 3.0, 6.0, "pfet_01v8", "taper of 2; on while asleep")
+    EDGE["devices"] += inverter(f"t{tap}_fourth", f"t{tap}_4", f"t{tap}_3", 6.0, 16.0, HVT, "drives the last stage and the pass gate; hvt, off while asleep")
+    EDGE["devices"] += inverter(f"t{tap}_late", f"t{tap}l", f"t{tap}_4", 6.0, 12.0, "pfet_01v8", "drives four steering gates; on while asleep")
+    EDGE["devices"] += pass_gate(f"t{tap}_true", f"t{tap}_4", f"t{tap}d", "vdd", "vss", 4.0, 8.0,
+                                 "always on; as slow as the complement inverter")
+
+# Enables, static during the pulse
+EDGE["devices"] += inverter("arm", "arm_b", "arm", 0.42, 0.84, "pfet_01v8", "static; on while asleep")
+EDGE["devices"] += inverter("pol", "pol_b", "pol_q", 0.42, 0.84, HVT, "static; hvt, off while asleep with pol_q low")
+
+# Steer the delay taps by polarity, before any pulse is formed: pol_q = 0 turns
+# A on at t1 and off at t2, C on at t2 and off at t3, B on at t2 and D on at t3
+for name, (low, high) in (("a_on", ("t1d", "t2d")), ("a_off", ("t2l", "t3l")), ("c_on", ("t2d", "t1d")),
+                          ("c_off", ("t3l", "t2l")), ("b_on", ("t2l", "t3l")), ("d_on", ("t3l", "t2l"))):
+    EDGE["devices"] += pass_gate(f"steer_{name}0", low, name, "pol_b", "pol_q", 3.0, 6.0, "passes while pol_q is low")
+    EDGE["devices"] += pass_gate(f"steer_{name}1", high, name, "pol_q", "pol_b", 3.0, 6.0, "passes while pol_q is high")
+
+# Hold the turn-on edges of A and C low until armed
+EDGE["devices"] += [("Mhold_a_on", "nfet_01v8", ("a_on", "arm_b", "vss", "vss"), 0.42, 0.15, 1, "minimum; outweighs the pass gate only while idle"),
+                    ("Mhold_c_on", "nfet_01v8", ("c_on", "arm_b", "vss", "vss"), 0.42, 0.15, 1, "minimum; outweighs the pass gate only while idle")]
+
+# Windows for the pull-up taps, active low: on and off come through matched paths
+EDGE["devices"] += gate("nand", "window_a", "tap_a", ["a_on", "a_off"], 6.0, 6.0, "pfet_01v8",
+                        "two in series, balanced against the pull-up; idle output high, so no drop across the pfets asleep")
+EDGE["devices"] += gate("nand", "window_c", "tap_c", ["c_on", "c_off"], 6.0, 6.0, "pfet_01v8",
+                        "two in series, balanced against the pull-up; idle output high, so no drop across the pfets asleep")
+
+# Steps for the pull-down taps, active high, one gate deep like the windows
+EDGE["devices"] += gate("nor", "step_b", "tap_b", ["b_on", "arm_b"], 1.5, 8.0, HVT,
+                        "two in series; idle output low, so hvt")
+EDGE["devices"] += gate("nor", "step_d", "tap_d", ["d_on", "arm_b"], 1.5, 8.0, HVT,
+                        "two in series; idle output low, so hvt")
+
+# Dummy loads so that t1l, t2l, t3l and t1d, t2d, t3d carry equal loads: the
+# steering gates that are off, and the gate inputs that the ones that are on reach
+for index in range(4):
+    EDGE["devices"] += pass_gate(f"dummy_t1l{index}", "t1l", f"spare_t1l{index}", "vss", "vdd", 3.0, 6.0, "off; load like a steering gate")
+for index in range(2):
+    EDGE["devices"] += pass_gate(f"dummy_t3d{index}", "t3d", f"spare_t3d{index}", "vss", "vdd", 3.0, 6.0, "off; load like a steering gate")
 EDGE["devices"] += [
-    ("Mdummy_t3d_n", "nfet_01v8", ("vss", "t3d", "vss", "vss"), 6.0, 0.15, 1, "gate area of the two inputs on t1d"),
-    ("Mdummy_t3d_p", "pfet_01v8", ("vdd", "t3d", "vdd", "vdd"), 4.0, 0.15, 1, "gate area of the two inputs on t1d"),
-    ("Mdummy_t1l_n", "nfet_01v8", ("vss", "t1l", "vss", "vss"), 8.0, 0.15, 2, "gate area of the four inputs on t2l"),
-    ("Mdummy_t1l_p", "pfet_01v8", ("vdd", "t1l", "vdd", "vdd"), 12.0, 0.15, 2, "gate area of the four inputs on t2l"),
+    ("Mdummy_t1l_n", "nfet_01v8", ("vss", "t1l", "vss", "vss"), 7.5, 0.15, 1, "gate area of a window and a step input"),
+    ("Mdummy_t1l_p", "pfet_01v8", ("vdd", "t1l", "vdd", "vdd"), 12.0, 0.15, 2, "gate area of a window and a step input"),
+    ("Mdummy_t3d_n", "nfet_01v8", ("vss", "t3d", "vss", "vss"), 6.0, 0.15, 1, "gate area of a window input"),
+    ("Mdummy_t3d_p", "pfet_01v8", ("vdd", "t3d", "vdd", "vdd"), 4.0, 0.15, 1, "gate area of a window input"),
 ]
 
 DRIVER = {
     "title": "pg_driver: tapered tap driver",
     "pins": [("vdd", "io"), ("vss", "io"), ("in", "in"), ("out", "out")],
     "devices": [
-        ("Mfirst_n", "nfet_01v8", ("middle", "in", "vss", "vss"), 3.0, 0.15, 1, "taper of about 3 to the last stage"),
+        ("Mfirst_n", "nfet_01v8", ("middle", "in", "vss", "vss"), 3.0, 0.15, 1, "balanced against the hvt pull-up, so a window keeps its width"),
         ("Mfirst_p", "pfet_01v8_hvt", ("middle", "in", "vdd", "vdd"), 8.0, 0.15, 2, "hvt, off while asleep in the A and C copies"),
         ("Mlast_n", "nfet_01v8", ("out", "middle", "vss", "vss"), 6.0, 0.15, 2, "about 30 ps into a 32 um tap gate"),
-        ("Mlast_p", "pfet_01v8_hvt", ("out", "middle", "vdd", "vdd"), 12.0, 0.15, 4, "hvt, off while asleep in the B and D copies"),
+        ("Mlast_p", "pfet_01v8_hvt", ("out", "middle", "vdd", "vdd"), 20.0, 0.15, 4, "hvt, off while asleep in the B and D copies"),
     ],
 }
 
