@@ -51,12 +51,12 @@ BIAS = {
         ("Menable_n", "nfet_01v8", ("enable_b", "bias_en", "vss", "vss"), 0.42, 0.15, 1, "minimum, static signal"),
         ("Menable_p", "pfet_01v8", ("enable_b", "bias_en", "vdd", "vdd"), 0.84, 0.15, 1, "on while asleep"),
         # Cascode bias branch, fed from vdd only while awake
-        ("Mfeed", "pfet_01v8_hvt", ("vcn", "enable_b", "vdd", "vdd"), 2.0, 0.5, 1, "about 100 uA while awake, charges the vcn reservoir in a few ns"),
-        ("Mdiode", "nfet_01v8", ("vcn", "vcn", "vss", "vss"), 1.5, 1.0, 1, "sets vcn near 1.2 V, well above the cascode gate drop"),
+        ("Mfeed", "pfet_01v8_hvt", ("vcn", "enable_b", "vdd", "vdd"), 3.0, 0.5, 1, "about 150 uA while awake, charges the vcn reservoir in a few ns"),
+        ("Mdiode", "nfet_01v8", ("vcn", "vcn", "vss", "vss"), 2.25, 1.0, 1, "sets vcn near 1.2 V, well above the cascode gate drop"),
         ("Mclamp", "nfet_01v8", ("vcn", "enable_b", "vss", "vss"), 0.42, 0.15, 1, "grounds vcn while asleep"),
         # Reservoirs against the kick of the four stages
         ("Mreserve", "nfet_01v8", ("vss", "vbn", "vss", "vss"), 8.0, 8.0, 1, "gate capacitor, about 0.5 pF; vbn stays biased asleep"),
-        ("Mreserve_cascode", "nfet_01v8", ("vss", "vcn", "vss", "vss"), 6.0, 6.0, 1, "gate capacitor, about 0.3 pF, holds vcn as the cascodes switch"),
+        ("Mreserve_cascode", "nfet_01v8", ("vss", "vcn", "vss", "vss"), 5.0, 5.0, 1, "gate capacitor, about 0.2 pF, holds vcn as the cascodes switch"),
     ],
 }
 
