@@ -24,8 +24,9 @@ not built yet says so, and stands in ``signoff/pending``.
        conducts only while bias_en is high. Every other pfet that is off while
        asleep is pfet_01v8_hvt.
      - ``event.standby_ua`` at ff_hot, from a transient with the clock
-       running. The per-block supply currents asleep at ff_hot are listed in
-       the README.
+       running (0.082 uA), and the asleep bench, which gives the supply
+       current of each block asleep at ff_hot (24 nA in all). Both are listed
+       in the README.
    * - R2
      - A request just after a clock edge, whose runt the synchronizer misses,
        reaches its first lobe about 21.8 ns after req at ss_cold when bias_en
@@ -44,8 +45,10 @@ not built yet says so, and stands in ``signoff/pending``.
        current while asleep. Power-down grounds only vcn.
      - ``bias.vcn_settle_ns_code0``, ``bias.vcn_settle_ns_code7`` and
        ``bias.starve_settle_ns_code0`` and ``_code7`` (0.25 pF on the ibias
-       source), and ``event.wake_ns`` with the same pin load. At tt vcn settles
-       in 6.9 ns, past the 6 ns of the plan, and the starving current in 4.9 ns.
+       source), and ``event.wake_ns`` with the same pin load. vcn settles in
+       3.6 ns at tt, 4.9 ns at ss_cold and 3.0 ns at ff_hot. The starving
+       current settles in 6.3 ns at ss_cold at code 0, past 6 ns, while the
+       first pulse still comes 12 ns after power-down release.
    * - R4
      - Requests 3 ns apart with opposite polarity: the second one overwrites
        the captured pol, so the one pulse fired has the wrong polarity.
@@ -63,15 +66,17 @@ not built yet says so, and stands in ``signoff/pending``.
      - t1, t2 and t3 enter pg_edge through equal buffers with equal fan-out,
        and stage 3 drives a dummy stage, so each stage sees the same load.
      - ``pulse.lobe1_ps``, ``pulse.lobe2_ps`` and ``pulse.lobe_skew_pct`` at
-       every corner.
+       every corner. At tt the lobes are 101 ps and 103 ps. The pg_delay
+       block bench is not built yet.
    * - R6
      - With equal gate depth the pull-up and pull-down of a leg overlap for
        about 15 ps at the hand-over, which contradicts break-before-make.
      - minor
      - An overlap of at most 20 ps on each leg is allowed and measured.
-     - ``pulse.leg_overlap_ps`` from the tap gate waveforms, worst at ff_cold.
-       At tt the overlap is 36 ps (43 ps over all codes), past the 20 ps
-       allowed, and stays open.
+     - ``pulse.leg_overlap_ps`` and ``pulse.leg_overlap_all_codes_ps`` from
+       the tap gate waveforms at every corner. At tt both are 0 ps, because
+       the NOR2 that turns a pull-down on, with its hvt pull-ups in series,
+       switches later than the NAND2 that turns the pull-up off.
    * - S1
      - While asleep, req rises with pol = 0, falls 1 ns later and rises again
        at 3 ns with pol = 1. The second edge must be ignored, but a pol

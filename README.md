@@ -18,29 +18,31 @@ Every figure below comes from ngspice on the schematic netlists (xschem leaves w
 
 | Figure | Value | Run |
 |---|---|---|
-| Differential output, worse polarity | 560 mVpp | pulse, tt, schematic |
-| PSD peak at the chosen code, worse polarity | 3.12 GHz | pulse, tt, schematic |
-| Bandwidth at -10 dB | 5.5 GHz | pulse, tt, schematic |
-| Trim code chosen (codes 0 to 2 give no negative pulse) | 3 | pulse, tt, schematic |
-| Lobe widths (tap spacing) | 110 ps and 111 ps | pulse, tt, schematic |
-| Polarity mismatch of the peaks | 9.9 % | pulse, tt, schematic |
-| Overlap of pull-up and pull-down on a leg | 36 ps (43 ps over all codes) | pulse, tt, schematic |
-| PSD peak under mismatch, 10 samples | 2.96 to 3.14 GHz | pulse, tt mismatch, schematic |
-| vcn settling after power-down release, codes 0 and 7 | 6.9 ns and 6.8 ns | bias, tt, schematic |
-| Starving current settling, codes 0 and 7 | 4.9 ns and 3.1 ns | bias, tt, schematic |
+| Differential output, worse polarity | 562 mVpp | pulse, tt, schematic |
+| PSD peak at the chosen code, worse polarity | 3.58 GHz | pulse, tt, schematic |
+| Bandwidth at -10 dB | 6.3 GHz | pulse, tt, schematic |
+| Trim code chosen | 0 | pulse, tt, schematic |
+| Lobe widths (tap spacing) | 101 ps and 103 ps | pulse, tt, schematic |
+| Polarity mismatch of the peaks | 0.7 % | pulse, tt, schematic |
+| Overlap of pull-up and pull-down on a leg, all codes | 0 ps | pulse, tt, schematic |
+| Differential output under mismatch, 10 samples | 554 to 568 mVpp | pulse, tt mismatch, schematic |
+| PSD peak under mismatch, 10 samples | 3.51 to 3.74 GHz | pulse, tt mismatch, schematic |
+| Polarity mismatch under mismatch, 10 samples | at most 3.6 % | pulse, tt mismatch, schematic |
 | Valid events, one of each polarity, whole circuit with the sequencer | 2 of 2 | event, tt, schematic |
 | Requests during busy correctly ignored | 1 of 1 | event, tt, schematic |
-| Wake time from req to the first lobe peak | 12.9 ns | event, tt, schematic |
-| Spurious output, share of the main peak | 0.0026 % | event, tt, schematic |
-| Average current at 100 k pulses/s | 0.74 uA | event, tt, schematic |
-| Standby current | 0.004 uA | event, tt, schematic |
-| Standby current | 0.072 uA | event, ff_hot, schematic |
-| Average current at 100 k pulses/s | 0.90 uA | event, ff_hot, schematic |
-| Valid events (both polarities) | 0 of 2, pulses of 28 mVpp | event, ff_hot, schematic |
-| Supply current asleep, all blocks | 1.3 nA | asleep, tt, schematic |
-| Supply current asleep: pg_bias, pg_delay, pg_edge, pg_output, sequencer | 0.04, 0.76, 4.9, 3.7 and 13.4 nA (22.8 nA in all) | asleep, ff_hot, schematic |
+| Wake time from req to the first lobe peak | 12.98 ns | event, tt, schematic |
+| Spurious output, share of the main peak | 0.003 % | event, tt, schematic |
+| Charge of one event | 10.3 pC | event, tt, schematic |
+| Average current at 100 k pulses/s | 1.03 uA | event, tt, schematic |
+| Standby current | 0.003 uA | event, tt, schematic |
+| Valid events and standby current | 2 of 2, 0.082 uA | event, ff_hot, schematic |
+| vcn settling after power-down release (codes 0 and 7) | 3.6 ns | bias, tt, schematic |
+| Starving current settling, code 0 and code 7 | 4.0 ns and 1.9 ns | bias, tt, schematic |
+| Starving current settling, code 0 and code 7 | 6.3 ns and 5.4 ns | bias, ss_cold, schematic |
+| Supply current asleep, all blocks | 1.4 nA | asleep, tt, schematic |
+| Supply current asleep: pg_bias, pg_delay, pg_edge, pg_output, sequencer | 0.04, 1.7, 5.1, 4.1 and 13.4 nA (24.3 nA in all) | asleep, ff_hot, schematic |
 
-Only tt and ff_hot were run while designing; the other corners run in CI, and what they miss stands in `signoff/pending`. At ff_hot the whole circuit gives no valid pulse, because the tap windows collapse at the fast corner, and the PSD peak sits at the low edge of the band at tt.
+The bias and asleep benches feed no row of the specification, so `signoff run` skips them; `signoff sim` runs them. Only tt, ff_hot (event, asleep, bias) and ss_cold (bias) were run one bench at a time while designing; the other corners run in CI, and what they miss stands in `signoff/pending`. At ss_cold and ss_hot the delay line runs 1.5 to 2 times slower than at tt, so the PSD peak falls below the band there (see `doc/failures.md`).
 
 ## Using it
 

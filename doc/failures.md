@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix. Figures are from ngspice runs of the schematic at tt (1.8 V, 27 C) unless a note says otherwise.
+Each note gives what was seen, its cause and the fix. Figures are from ngspice runs of the schematic at tt (1.8 V, 27 C) unless a note names another corner.
 
 ## Cascode bias pinned near the supply
 
@@ -8,31 +8,27 @@ vcn settled at 1.63 V (code 0) and 1.73 V (code 7) in the bias bench instead of 
 
 ## Starving current far too small
 
-The first stage source was 4 um against a 5 um base segment, so it sank 7.7 uA at code 0 and 3.5 uA at code 7, where about 100 uA was needed. The base segment shrank to 1.75 um and the stage source grew to 28 um (16 times).
+The first stage source was 4 um against a 5 um base segment, so it sank 7.7 uA at code 0 and 3.5 uA at code 7, where a few hundred uA are needed to discharge mid in tens of picoseconds. The base segment is now 1 um and the stage source 48 um.
 
 ## Charge sharing swamped the starved edge
 
-With the input switch next to mid, mid fell from 1.8 V to about 0.55 V within 75 ps at every code, because the cascode and source nodes below the switch idle at ground and fill from mid when the switch closes. The trim then moved the lobes only from 103 ps to 108 ps. Putting the switch at the foot instead left the source node idling at 0.78 V, which had to discharge through the current source first (762 ps from fire to t1). The switch now sits between the cascode and the source device, so the wide source drain idles near its working voltage and only a small node moves.
+With the input switch next to mid, mid fell from 1.8 V to about 0.55 V within 75 ps at every code, because the cascode and source nodes below the switch idle at ground and fill from mid when the switch closes. The trim then moved the lobes only from 103 ps to 108 ps. With the switch at the foot instead, the source node idled at 0.78 V and had to discharge through the current source first (762 ps from fire to t1). The switch now sits between the cascode and the source device, so the wide source drain idles near its working voltage.
+
+## Stage delay depended on the time since the last pulse
+
+The node between cascode and switch floated between pulses, so a pulse 5 ns after another ran about 7% faster than one after a long rest (lobes of 89 ps against 95 ps at code 0). A minimum pfet now precharges that node while the stage input is low. The trim range grew as well, since the node now discharges through the starving current.
 
 ## Cascode gate kicked by the stages
 
-vcn fell from 1.2 V to 0.9 V as each stage switched, through the gate capacitance of the cascodes, so stage 2 and stage 3 ran slower than stage 1 (lobes of 152 ps and 187 ps). A 0.3 pF gate capacitor holds vcn, and the feed pfet grew to about 100 uA so that vcn still wakes quickly. vbn got a 0.5 pF reservoir for the same reason. The vcn settling time rose to 6.9 ns, past the 6 ns that the plan allows, while the starving current itself settles within 5 ns (bias bench, tt).
+vcn fell from 1.2 V to 0.9 V as each stage switched, through the gate capacitance of the cascodes, so stage 2 and stage 3 ran slower than stage 1 (lobes of 152 ps and 187 ps). A 0.2 pF gate capacitor now holds vcn and vbn has a 0.5 pF one. The feed pfet carries about 150 uA while awake, so that vcn still settles in 3.6 ns after power-down release (bias bench).
 
-## First lobe lost in the tap logic
+## Tap windows lost or stretched in the tap logic
 
-The pulse was 24 mV instead of about 500 mV because tap A never turned fully on. Its window (t1 true and t2 false) was formed from signals one inverter apart, and the first inverter on each tap drove about 25 um of gate, so the window closed before the AOI gate had pulled its output down. A single AOI33 per tap also shared its pull-up node with the output for one polarity, which delayed one lobe by about 70 ps. The tap logic now uses one NAND3 window per polarity, a NAND2 and an inverter, with the loads spread over a two-inverter buffer on each delay tap.
+The first cuts formed the lobe windows of each polarity in separate gates and merged them afterwards, so every window had to pass three or four gates before the driver, several of them through hvt pull-ups. Depending on sizing the windows either vanished (24 mVpp output, tap A never fully on) or stretched to about 170 ps against 110 ps tap spacing (PSD peak near 2.9 GHz), and one polarity failed at the short trim codes. Two further causes were found on the way: one buffer inverter drove about 25 um of gate, and an AOI33 shared its pull-up node with the output for one polarity only. The tap logic now steers delay-tap edges by polarity with pass gates before any pulse is formed. Each window is one NAND2 whose on and off edges come through buffer paths with the same number of hvt rising edges, and a pass gate on the true path matches the extra inverter on the complement. At tt the lobes now last 98 ps and 100 ps, the legs never overlap, and the polarity mismatch is 1.2% (pulse bench).
 
-## PSD peak at the low edge of the band
+## Slow corners out of band
 
-The delay line runs slower than planned. Each stage has about 90 ps of fixed delay, because the hvt pfet of the restoring inverter trips only when mid has fallen to about 0.5 V, so the trim moves the stage delay only from about 129 ps (code 0) to 157 ps (code 7). At tt the PSD peak is 3.31 GHz at code 0, the fastest code, against the specification's band of 3.1 to 5.0 GHz, and the slow corners fall below the band. This is open and stands in signoff/pending.
-
-## Tap windows too narrow for the logic
-
-The first-lobe tap of one polarity failed at the shorter trim codes, where the window of about 100 ps is too short for the hvt pull-up of the NAND2 that merges the two polarity windows. At tt codes 0 to 2 give no negative pulse and the trim search leaves them out (pulse bench, `unusable_codes = 3`), and at ff_hot the event pulses are 28 mVpp (event bench). An always-on pass gate now delays the complement of each delay tap by about one inverter, so each window lasts about one stage. This is open: the window logic needs fewer hvt pull-ups on its turn-on edges.
-
-## Leg overlap past the plan
-
-The pull-up and pull-down of a leg overlap for 36 ps at the chosen code and 43 ps over all codes at tt (pulse bench), against the 20 ps that the plan allows. The A and C turn-off path through the NAND3 and NAND2 is slower than the B and D turn-on path through the two NOR gates. This is open.
+At ss_cold and ss_hot the stage delay is 1.5 to 2 times its tt value (199 ps and 146 ps at code 0 against 98 ps), so the PSD peak falls to about 2.0 GHz and 2.5 GHz, below the band, at every code. The starving current itself drops: the bias bench gives 154 uA at code 0 at ss_cold against 403 uA at tt, because vcn (1.0 V at ss_cold against 1.2 V at tt) comes from a diode fed by a pfet and leaves the source device in triode. A vcn made as a replica of the cascode on a replica source, fed by a mirrored current, would track the corner. The hvt restoring pfet also trips only when mid has fallen to about 0.5 V, and the input switch needs a high gate voltage at 1.62 V. A standard-vt restoring pfet shortens the ss_cold stage only from 199 ps to 183 ps. A wider cascode with a higher vcn brings it to 146 ps, but the tap logic, with its hvt pull-ups, then no longer passes the shorter windows at ss_cold. This stays open in signoff/pending.
 
 ## Bench clock ended a run
 
