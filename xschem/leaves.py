@@ -26,7 +26,7 @@ DELAY_STAGE = {
         ("Mcascode", "nfet_01v8", ("mid", "vcn", "upper", "vss"), 4.0, 0.15, 2, "shared drain keeps mid small; grounded vcn cuts the stage"),
         ("Mprecharge", "pfet_01v8", ("upper", "in", "vdd", "vdd"), 0.42, 0.15, 1, "minimum; sets upper between pulses so each edge starts alike"),
         ("Mswitch", "nfet_01v8", ("upper", "in", "source", "vss"), 2.0, 0.15, 1, "small drop at the starving current"),
-        ("Msource", "nfet_01v8", ("source", "vbn", "vss", "vss"), 48.0, 0.5, 8, "48 times the base segment: about 480 uA at code 0"),
+        ("Msource", "nfet_01v8", ("source", "vbn", "vss", "vss"), 48.0, 0.5, 8, "48 times the base segment: about 400 uA at code 0 with the cascode"),
         # Restoring inverter
         ("Mrestore_n", "nfet_01v8", ("out", "mid", "vss", "vss"), 0.42, 0.15, 1, "small, keeps mid light"),
         ("Mrestore_p", "pfet_01v8_hvt", ("out", "mid", "vdd", "vdd"), 6.0, 0.15, 2, "hvt, off while asleep; drives the starved edge of out into about 15 fF"),
