@@ -41,8 +41,8 @@ check: build test signoff
 
 # Run one event at typical and plot it
 demo: build
-	signoff sim $(CONFIG) event --corner tt
-	$(PYTHON) -m squelchtap.plot event build/demo/event.png
+	signoff sim $(CONFIG) event --corner tt --out build/demo/run
+	$(PYTHON) -m squelchtap.plot event build/demo/event.png --source build/demo/run/spec/event/tt/event.txt
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import measure  # noqa: E402
 
-RUNS = Path("build/signoff/squelchtap")
+RUNS = Path("build/signoff")
 
 
 def newest(pattern):

@@ -42,7 +42,21 @@ Every figure below comes from ngspice on the schematic netlists (xschem leaves w
 | Supply current asleep, all blocks | 1.4 nA | asleep, tt, schematic |
 | Supply current asleep: pg_bias, pg_delay, pg_edge, pg_output, sequencer | 0.04, 1.7, 5.1, 4.1 and 13.4 nA (24.3 nA in all) | asleep, ff_hot, schematic |
 
-The bias and asleep benches feed no row of the specification, so `signoff run` skips them; `signoff sim` runs them. Only tt, ff_hot (event, asleep, bias) and ss_cold (bias) were run one bench at a time while designing; the other corners run in CI, and what they miss stands in `signoff/pending`. At ss_cold and ss_hot the delay line runs 1.5 to 2 times slower than at tt, so the PSD peak falls below the band there (see `doc/failures.md`).
+![Differential output and its spectrum at code 0, both polarities (pulse bench, tt, schematic)](doc/pulse_tt.png)
+
+![Two events of the whole circuit with the sequencer: request, busy, differential output and supply current (event bench, tt, schematic)](doc/event_tt.png)
+
+The whole sign-off (`make check`) gives these figures at every corner, each on the schematic:
+
+| Corner | Trim code | Output | PSD peak | Valid events | Wake | Standby |
+|---|---|---|---|---|---|---|
+| tt | 0 | 562 mVpp | 3.58 GHz | 2 | 12.98 ns | 0.003 uA |
+| ss_cold | 0 | 341 mVpp | 1.84 GHz | 0 | none | 0.003 uA |
+| ss_hot | 0 | 377 mVpp | 2.37 GHz | 0 | none | 0.007 uA |
+| ff_cold | 7 | 764 mVpp | 4.08 GHz | 2 | 12.77 ns | 0.003 uA |
+| ff_hot | 7 | 726 mVpp | 4.41 GHz | 2 | 12.8 ns | 0.082 uA |
+
+The bias and asleep benches feed no row of the specification, so `signoff run` skips them; `signoff sim` runs them. Only tt, ff_hot (event, asleep, bias) and ss_cold (bias) were run one bench at a time while designing. What the slow corners miss stands in `signoff/pending`. At ss_cold and ss_hot the delay line runs 1.5 to 2 times slower than at tt, so the PSD peak falls below the band there (see `doc/failures.md`).
 
 ## Using it
 
