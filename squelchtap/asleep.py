@@ -4,6 +4,7 @@ from . import measure, pulse
 from .bench import figure, say
 
 PERIOD = 4e-9
+FIRST_EDGE = 2e-9
 SETTLE = 40e-9
 STOP = 140e-9
 
@@ -14,9 +15,6 @@ BLOCKS = ["bias", "delay", "edge", "output", "sequencer"]
 def deck(context):
     vdd = context.vdd
     bench_cells = context.kit_cells([pulse.BUFFER])
-    # A high time of exactly half a period minus the edge puts two breakpoints a rounding
-    # error apart, which ends the run with a time step too small; keep them 40 ps apart
-    clock = f"PULSE(0 {vdd:g} 2n 60p 60p {PERIOD / 2 - 100e-12:.4g} {PERIOD:.4g})"
     supplies = "\n".join(f"Vsupply_{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS)
     saved = " ".join(f"i(vsupply_{block})" for block in BLOCKS)
     return f"""* squelchtap asleep currents
@@ -29,12 +27,10 @@ Ibias 0 ibias {{ibias}}
 Cpin ibias 0 0.25p
 
 * Sequencer idle with the clock running
-{pulse.driver("clk", "clk", clock)}
+{pulse.driver("clk", "clk", pulse.clock(vdd, FIRST_EDGE, PERIOD))}
 {pulse.driver("rst", "rst_n", pulse.pwl([(0, 0), (6e-9, 1)], vdd))}
-Vreq req_src 0 0
-Xdrv_req req_src 0 0 vbench vbench req {pulse.BUFFER}
-Vpol pol_src 0 0
-Xdrv_pol pol_src 0 0 vbench vbench pol {pulse.BUFFER}
+{pulse.driver("req", "req", "0")}
+{pulse.driver("pol", "pol", "0")}
 Xsequencer vdd_sequencer 0 clk rst_n req pol bias_en arm fire pol_q busy sequencer
 Cbusy busy 0 5f
 
@@ -51,11 +47,7 @@ Xpadp outp loadp pad_load
 Xpadn outn loadn pad_load
 
 .control
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran 20p {STOP:.4g}
-wrdata asleep.txt {saved}
+{pulse.transient(saved, "20p", STOP, "asleep.txt")}
 .endc
 .end
 """
@@ -67,9 +59,7 @@ def run(context):
     time = measure.column(table, "time")
     total = 0.0
     for block in BLOCKS:
-        current = -measure.column(table, f"i(vsupply_{block})")
-        part_time, part = measure.window(time, current, SETTLE, STOP)
-        average = measure.charge(part_time, part, part_time[0], part_time[-1]) / (part_time[-1] - part_time[0])
+        average = measure.mean_current(time, -measure.column(table, f"i(vsupply_{block})"), SETTLE, STOP)
         say(f"{context.corner}: {block} draws {1e9 * average:.2f} nA asleep")
         figure(f"asleep_{block}_na", 1e9 * average)
         total += average

@@ -31,9 +31,6 @@ PROBES = {
 def top_deck(context, code):
     vdd = context.vdd
     bench_cells = context.kit_cells([pulse.BUFFER])
-    # A high time of exactly half a period minus the edge puts two breakpoints a rounding
-    # error apart, which ends the run with a time step too small; keep them 40 ps apart
-    clock = f"PULSE(0 {vdd:g} {FIRST_EDGE:.4g} 60p 60p {PERIOD / 2 - 100e-12:.4g} {PERIOD:.4g})"
     request = [(0, 0)]
     polarity = [(0, 0)]
     for rise, fall, level in REQUESTS:
@@ -57,7 +54,7 @@ Cpin ibias 0 0.25p
 {trims}
 
 * Clock, reset and requests through kit buffers
-{pulse.driver("clk", "clk", clock)}
+{pulse.driver("clk", "clk", pulse.clock(vdd, FIRST_EDGE, PERIOD))}
 {pulse.driver("rst", "rst_n", pulse.pwl([(0, 0), (RESET_OFF, 1)], vdd))}
 {pulse.driver("req", "req", pulse.pwl(request, vdd))}
 {pulse.driver("pol", "pol", pulse.pwl(polarity, vdd))}
@@ -68,11 +65,7 @@ Xpadp outp loadp pad_load
 Xpadn outn loadn pad_load
 
 .control
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran 10p {STOP:.4g}
-wrdata event.txt {saved}
+{pulse.transient(saved, "10p", STOP, "event.txt")}
 .endc
 .end
 """
@@ -135,8 +128,7 @@ def run(context):
                   and good >= 1)
 
     # Idle current with the clock running
-    idle_time, idle = measure.window(time, supply, STOP - ASLEEP, STOP)
-    idle_current = measure.charge(idle_time, idle, idle_time[0], idle_time[-1]) / (idle_time[-1] - idle_time[0])
+    idle_current = measure.mean_current(time, supply, STOP - ASLEEP, STOP)
     event_charge, event_seconds = measure.worst(charges, key=lambda pair: pair[0])
     average = measure.average_current(event_charge, event_seconds, idle_current, PULSE_PERIOD)
 

@@ -126,6 +126,12 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(part, part_time))
 
 
+def mean_current(time, current, start, stop):
+    """Mean of a current over a window, from the charge it carries."""
+    part_time, part = window(time, current, start, stop)
+    return float(np.trapezoid(part, part_time)) / (part_time[-1] - part_time[0])
+
+
 def average_current(event_charge, event_seconds, idle_current, period=10e-6):
     """Average supply current of one event and idle leakage for the rest of the period."""
     if event_seconds >= period:

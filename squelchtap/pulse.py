@@ -26,6 +26,24 @@ def driver(name, node, source):
     return f"V{name} {name}_src 0 {source}\nXdrv_{name} {name}_src 0 0 vbench vbench {node} {BUFFER}"
 
 
+def clock(vdd, first_edge, period):
+    """PULSE text for the bench clock.
+
+    A high time of exactly half a period minus the edge puts two breakpoints a rounding
+    error apart, which ends the run with a time step too small, so they are kept 40 ps apart.
+    """
+    return f"PULSE(0 {vdd:g} {first_edge:.4g} 60p 60p {period / 2 - 100e-12:.4g} {period:.4g})"
+
+
+def transient(saved, step, stop, table):
+    """Control block of one transient that writes the saved vectors to a table."""
+    return f"""set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step} {stop:.4g}
+wrdata {table} {saved}"""
+
+
 def pwl(points, vdd, edge=50e-12):
     """PWL text for a logic level list of (time, level) steps with the given edge."""
     words = ["0", f"{points[0][1] * vdd:g}"]

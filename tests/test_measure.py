@@ -130,6 +130,15 @@ def test_charge_of_known_pulse():
     assert measure.charge(time, current, 0, 3e-9) == pytest.approx(1e-12, rel=0.02)
 
 
+def test_mean_current_of_known_pulse():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 4e-9), 1e-3, 0.0)
+    assert measure.mean_current(time, current, 0, 10e-9) == pytest.approx(0.2e-3, rel=0.01)
+    assert measure.mean_current(time, current, 5e-9, 10e-9) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(time, current, 0, 20e-9)
+
+
 def test_average_current():
     assert measure.average_current(10e-12, 100e-9, 0.5e-6) == pytest.approx(1e-6 + 0.5e-6 * 0.99)
     with pytest.raises(measure.MeasureError):
