@@ -14,7 +14,6 @@ HERE = Path(__file__).resolve().parent
 VERSION = "v {xschem version=3.4.5 file_version=1.2}\n"
 
 # Device rows: name, model, (drain, gate, source, body), W, L, fingers, reason
-# Capacitor rows: name, model, (top, bottom), W, L, reason
 
 DELAY_STAGE = {
     "title": "pg_delay_stage: current-starved stage, rising edge starved",
