@@ -122,10 +122,6 @@ for name, (low, high) in (("a_on", ("t1d", "t2d")), ("a_off", ("t2l", "t3l")), (
     EDGE["devices"] += pass_gate(f"steer_{name}0", low, name, "pol_b", "pol_q", 3.0, 6.0, "passes while pol_q is low")
     EDGE["devices"] += pass_gate(f"steer_{name}1", high, name, "pol_q", "pol_b", 3.0, 6.0, "passes while pol_q is high")
 
-# Hold the turn-on edges of A and C low until armed
-EDGE["devices"] += [("Mhold_a_on", "nfet_01v8", ("a_on", "arm_b", "vss", "vss"), 0.42, 0.15, 1, "minimum; outweighs the pass gate only while idle"),
-                    ("Mhold_c_on", "nfet_01v8", ("c_on", "arm_b", "vss", "vss"), 0.42, 0.15, 1, "minimum; outweighs the pass gate only while idle")]
-
 # Windows for the pull-up taps, active low: on and off come through matched paths
 EDGE["devices"] += gate("nand", "window_a", "tap_a", ["a_on", "a_off"], 6.0, 6.0, "pfet_01v8",
                         "two in series, balanced against the pull-up; idle output high, so no drop across the pfets asleep")

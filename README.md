@@ -18,22 +18,22 @@ Every figure below comes from ngspice on the schematic netlists (xschem leaves w
 
 | Figure | Value | Run |
 |---|---|---|
-| Differential output, worse polarity | 562 mVpp | pulse, tt, schematic |
-| PSD peak at the chosen code, worse polarity | 3.58 GHz | pulse, tt, schematic |
+| Differential output, worse polarity | 563 mVpp | pulse, tt, schematic |
+| PSD peak at the chosen code, worse polarity | 3.56 GHz | pulse, tt, schematic |
 | Bandwidth at -10 dB | 6.3 GHz | pulse, tt, schematic |
 | Trim code chosen | 0 | pulse, tt, schematic |
 | Lobe widths (tap spacing) | 101 ps and 103 ps | pulse, tt, schematic |
 | Polarity mismatch of the peaks | 0.7 % | pulse, tt, schematic |
 | Overlap of pull-up and pull-down on a leg, all codes | 0 ps | pulse, tt, schematic |
-| Differential output under mismatch, 10 samples | 554 to 568 mVpp | pulse, tt mismatch, schematic |
-| PSD peak under mismatch, 10 samples | 3.51 to 3.74 GHz | pulse, tt mismatch, schematic |
-| Polarity mismatch under mismatch, 10 samples | at most 3.6 % | pulse, tt mismatch, schematic |
+| Differential output under mismatch, 10 samples | 558 to 567 mVpp | pulse, tt mismatch, schematic |
+| PSD peak under mismatch, 10 samples | 3.44 to 3.67 GHz | pulse, tt mismatch, schematic |
+| Polarity mismatch under mismatch, 10 samples | at most 1.8 % | pulse, tt mismatch, schematic |
 | Valid events, one of each polarity, whole circuit with the sequencer | 2 of 2 | event, tt, schematic |
 | Requests during busy correctly ignored | 1 of 1 | event, tt, schematic |
 | Wake time from req to the first lobe peak | 12.98 ns | event, tt, schematic |
 | Spurious output, share of the main peak | 0.003 % | event, tt, schematic |
-| Charge of one event | 10.3 pC | event, tt, schematic |
-| Average current at 100 k pulses/s | 1.03 uA | event, tt, schematic |
+| Charge of one event | 8.8 pC | event, tt, schematic |
+| Average current at 100 k pulses/s | 0.89 uA | event, tt, schematic |
 | Standby current | 0.003 uA | event, tt, schematic |
 | Valid events and standby current | 2 of 2, 0.082 uA | event, ff_hot, schematic |
 | vcn settling after power-down release (codes 0 and 7) | 3.6 ns | bias, tt, schematic |

@@ -26,6 +26,10 @@ vcn fell from 1.2 V to 0.9 V as each stage switched, through the gate capacitanc
 
 The first cuts formed the lobe windows of each polarity in separate gates and merged them afterwards, so every window had to pass three or four gates before the driver, several of them through hvt pull-ups. Depending on sizing the windows either vanished (24 mVpp output, tap A never fully on) or stretched to about 170 ps against 110 ps tap spacing (PSD peak near 2.9 GHz), and one polarity failed at the short trim codes. Two further causes were found on the way: one buffer inverter drove about 25 um of gate, and an AOI33 shared its pull-up node with the output for one polarity only. The tap logic now steers delay-tap edges by polarity with pass gates before any pulse is formed. Each window is one NAND2 whose on and off edges come through buffer paths with the same number of hvt rising edges, and a pass gate on the true path matches the extra inverter on the complement. At tt the lobes now last 98 ps and 100 ps, the legs never overlap, and the polarity mismatch is 1.2% (pulse bench).
 
+## Hold devices that fought the steering gates
+
+Two minimum nfets pulled the A and C turn-on edges low while arm was low, meant to disable the windows. The windows close on their own once the next delay tap has passed, so the nfets gated nothing. Between arm falling and fire falling (one clock period) they fought the steering pass gates, which held those edges high, and drew about 1.4 pC per event. They are removed: the event charge at tt fell from 10.3 pC to 8.8 pC, with the same two good events (event bench).
+
 ## Slow corners out of band
 
 At ss_cold and ss_hot the stage delay is 1.5 to 2 times its tt value (199 ps and 146 ps at code 0 against 98 ps), so the PSD peak falls to about 2.0 GHz and 2.5 GHz, below the band, at every code. The starving current itself drops: the bias bench gives 154 uA at code 0 at ss_cold against 403 uA at tt, because vcn (1.0 V at ss_cold against 1.2 V at tt) comes from a diode fed by a pfet and leaves the source device in triode. A vcn made as a replica of the cascode on a replica source, fed by a mirrored current, would track the corner. The hvt restoring pfet also trips only when mid has fallen to about 0.5 V, and the input switch needs a high gate voltage at 1.62 V. A standard-vt restoring pfet shortens the ss_cold stage only from 199 ps to 183 ps. A wider cascode with a higher vcn brings it to 146 ps, but the tap logic, with its hvt pull-ups, then no longer passes the shorter windows at ss_cold. This stays open in signoff/pending.
