@@ -50,11 +50,11 @@ The whole sign-off (`make check`) gives these figures at every corner, each on t
 
 | Corner | Trim code | Output | PSD peak | Valid events | Wake | Standby |
 |---|---|---|---|---|---|---|
-| tt | 0 | 562 mVpp | 3.58 GHz | 2 | 12.98 ns | 0.003 uA |
-| ss_cold | 0 | 341 mVpp | 1.84 GHz | 0 | none | 0.003 uA |
-| ss_hot | 0 | 377 mVpp | 2.37 GHz | 0 | none | 0.007 uA |
-| ff_cold | 7 | 764 mVpp | 4.08 GHz | 2 | 12.77 ns | 0.003 uA |
-| ff_hot | 7 | 726 mVpp | 4.41 GHz | 2 | 12.8 ns | 0.082 uA |
+| tt | 0 | 563 mVpp | 3.56 GHz | 2 | 12.98 ns | 0.003 uA |
+| ss_cold | 0 | 340 mVpp | 1.83 GHz | 0 | none | 0.003 uA |
+| ss_hot | 0 | 377 mVpp | 2.36 GHz | 0 | none | 0.007 uA |
+| ff_cold | 7 | 764 mVpp | 4.07 GHz | 2 | 12.77 ns | 0.003 uA |
+| ff_hot | 7 | 729 mVpp | 4.40 GHz | 2 | 12.8 ns | 0.082 uA |
 
 The bias and asleep benches feed no row of the specification, so `signoff run` skips them; `signoff sim` runs them. Only tt, ff_hot (event, asleep, bias) and ss_cold (bias) were run one bench at a time while designing. What the slow corners miss stands in `signoff/pending`. At ss_cold and ss_hot the delay line runs 1.5 to 2 times slower than at tt, so the PSD peak falls below the band there (see `doc/failures.md`).
 
