@@ -7,15 +7,11 @@ LEAVES := pg_bias pg_delay_stage pg_edge pg_driver pg_bridge
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/squelchtap.toml
 
-.PHONY: all build schematics test signoff check demo clean
+.PHONY: all build test signoff check demo clean
 
 all: build
 
 build: $(LEAF_NETLISTS) build/seq/sequencer.spice
-
-# Rewrite the leaf schematics from their device tables
-schematics:
-	$(PYTHON) xschem/leaves.py
 
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

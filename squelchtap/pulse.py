@@ -37,7 +37,8 @@ def clock(vdd, first_edge, period):
 
 def transient(saved, step, stop, table):
     """Control block of one transient that writes the saved vectors to a table."""
-    return f"""set wr_singlescale
+    return f"""set num_threads=1
+set wr_singlescale
 set wr_vecnames
 save {saved}
 tran {step} {stop:.4g}
@@ -88,6 +89,7 @@ Xpadp outp loadp pad_load
 Xpadn outn loadn pad_load
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved_vectors(with_gates)}

@@ -65,7 +65,7 @@ make demo     # one event at typical, and a plot in build/demo/event.png
 make check    # build, unit tests and the whole sign-off
 ```
 
-`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd and converts the gate netlist to SPICE with `python3 -m squelchtap.netlist`. `make schematics` rewrites the leaf schematics from the device tables in `xschem/leaves.py`, which is where their sizes are edited.
+`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd and converts the gate netlist to SPICE with `python3 -m squelchtap.netlist`.
 
 ## Sign-off
 
@@ -75,7 +75,7 @@ The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` ru
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf schematics and symbols (pg_bias, pg_delay_stage, pg_edge, pg_driver, pg_bridge), written by `xschem/leaves.py` |
+| xschem/ | leaf schematics and symbols (pg_bias, pg_delay_stage, pg_edge, pg_driver, pg_bridge), edited in xschem |
 | spice/ | hand-written levels: pg_delay, pg_output, pg_core, squelchtap |
 | rtl/, flow/ | the sequencer and its Yosys script |
 | benches/ | the bias deck, the pad and load model, bench scripts |
