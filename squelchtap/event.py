@@ -7,7 +7,10 @@ from .bench import BenchError, figure, say
 
 PERIOD = 4e-9
 FIRST_EDGE = 2e-9
-PHASE = 0.1e-9
+# Request 0.8 ns after a rising clock edge at the source, where the phase sweep at
+# ss_cold finds the opening runt of the clock gate too short for the synchronizer,
+# so the first capture is missed and the wake is slowest
+PHASE = 0.8e-9
 RESET_OFF = 6e-9
 
 # Requests: (rise, fall, pol); the second one comes while busy with the other polarity
@@ -25,22 +28,24 @@ PULSE_PERIOD = 10e-6
 PROBES = {
     "busy": "v(busy)", "req": "v(req)", "gclk": "v(xtop.xseq.gated_clock)",
     "legp": "v(xtop.xcore.xout.legp)", "legn": "v(xtop.xcore.xout.legn)",
+    "t1": "v(xtop.xcore.t1)", "t2": "v(xtop.xcore.t2)", "t3": "v(xtop.xcore.t3)",
 }
 
 
-def top_deck(context, code):
+def top_deck(context, code, requests=REQUESTS, stop=STOP, probes=PROBES, table="event.txt"):
+    """The whole circuit at a trim code, with requests given as (rise, fall, pol)."""
     vdd = context.vdd
     bench_cells = context.kit_cells([pulse.BUFFER])
     request = [(0, 0)]
     polarity = [(0, 0)]
-    for rise, fall, level in REQUESTS:
+    for rise, fall, level in requests:
         request += [(rise, 1), (fall, 0)]
         if level != polarity[-1][1]:
             polarity.append((rise - 1e-9, level))
     bits = [(code >> bit) & 1 for bit in range(3)]
     trims = "\n".join(f"Vtrim{bit} trim{bit}_src 0 {level * vdd:g}\nRtrim{bit} trim{bit}_src trim{bit} 1k"
                       for bit, level in enumerate(bits))
-    saved = "v(loadp) v(loadn) i(vsupply) " + " ".join(PROBES.values())
+    saved = "v(loadp) v(loadn) i(vsupply) " + " ".join(probes.values())
     return f"""* squelchtap event bench
 {context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_output.spice", "spice/pg_core.spice", "spice/squelchtap.spice")}
 
@@ -65,7 +70,7 @@ Xpadp outp loadp pad_load
 Xpadn outn loadn pad_load
 
 .control
-{pulse.transient(saved, "10p", STOP, "event.txt")}
+{pulse.transient(saved, "10p", stop, table)}
 .endc
 .end
 """
@@ -93,7 +98,8 @@ def run(context):
     say(f"busy windows: {[(round(r * 1e9, 2), round(f * 1e9, 2)) for r, f in zip(rises, falls)]} ns; "
         f"pulses at {[round(p[0] * 1e9, 2) for p in pulses]} ns")
 
-    good, spurs, charges, wakes = 0, [], [], []
+    taps = [measure.column(table, PROBES[key]) for key in ("t1", "t2", "t3")]
+    good, spurs, charges, wakes, peaks, lobes = 0, [], [], [], [], []
     for index, (number, sign) in enumerate(EXPECTED.items()):
         req_at = measure.crossing(time, req, vdd / 2, True, REQUESTS[number][0] - 0.5e-9)
         end = falls[index] + 10e-9
@@ -107,6 +113,8 @@ def run(context):
         pp = 1e3 * measure.peak_to_peak(part)
         peak = float(np.max(np.abs(part)))
         psd = measure.psd_peak(part_time, part)[0]
+        peaks.append(psd)
+        lobes.append(np.mean(pulse.spacing(time, *taps, vdd, req_at)))
         sign_seen = measure.polarity(part_time, part)
         windows = [(req_at, start - 1e-9), (stop + 2e-9, end)]
         spurs.append(measure.spurious_share(time, diff, peak, windows))
@@ -138,6 +146,15 @@ def run(context):
         figure("spur_pct", measure.worst(spurs))
     if wakes:
         figure("wake_ns", 1e9 * wakes[0])
+
+    # First event after the long-sleep operating point against the second, soon after
+    if len(peaks) == 2:
+        figure("psd_first_ghz", peaks[0])
+        figure("psd_second_ghz", peaks[1])
+        figure("psd_shift_pct", 100 * (peaks[1] - peaks[0]) / peaks[0])
+        figure("lobe_first_ps", 1e12 * lobes[0])
+        figure("lobe_second_ps", 1e12 * lobes[1])
+        figure("lobe_shift_pct", 100 * (lobes[1] - lobes[0]) / lobes[0])
     figure("event_charge_pc", 1e12 * event_charge)
     figure("avg_current_ua", 1e6 * average)
     figure("standby_ua", 1e6 * idle_current)

@@ -1,0 +1,11 @@
+"""Phase bench: request time swept over one clock period on the whole circuit"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from squelchtap import bench, phase
+
+if __name__ == "__main__":
+    bench.main(phase.run)
