@@ -6,12 +6,18 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pg_bias pg_delay_stage pg_edge pg_driver pg_bridge
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/squelchtap.toml
+OUTPUT_CONFIG := signoff/pg_output.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PICTURE := doc/pg_output_layout_magic_klayout.png
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build test signoff check demo clean
+.PHONY: all build layout picture test signoff check demo clean
 
 all: build
 
-build: $(LEAF_NETLISTS) build/seq/sequencer.spice
+build: $(LEAF_NETLISTS) build/seq/sequencer.spice layout
+
+layout: build/layout/pg_output.mag
 
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -27,11 +33,27 @@ build/seq/sequencer.v: rtl/sequencer.sv flow/synth.ys
 build/seq/sequencer.spice: build/seq/sequencer.v squelchtap/netlist.py
 	$(PYTHON) -m squelchtap.netlist $< -o $@
 
+# Draw pg_output with the kit's device generators; the folder is emptied
+# first because Magic would load a stale pg_output.mag
+build/layout/pg_output.mag: layout/pg_output.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pg_output.tcl > magic.log 2>&1
+	@grep -q '^pg_output:' $(@D)/magic.log || { echo "magic did not finish pg_output; see $(@D)/magic.log"; exit 1; }
+
+# Picture of the drawn pg_output for the documents, with the MIM layer hidden
+picture: build/layout/pg_output.mag
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/pg_output.gds $(LAYOUT_PICTURE) --hide 89/44 --width 1200 --height 660
+
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even if the first one fails
 signoff: build
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(OUTPUT_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 check: build test signoff
 

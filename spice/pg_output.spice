@@ -27,14 +27,4 @@ XCreserve vdd_sw vss sky130_fd_pr__cap_mim_m3_1 W=45 L=45 MF=1
 XCoutp legp outp sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1
 XCoutn legn outn sky130_fd_pr__cap_mim_m3_1 W=34 L=34 MF=1
 
-* Estimated wire loads
-* Driver to tap gate, about 20 um of wide metal
-Cwgate_a gate_a vss 4f
-Cwgate_b gate_b vss 4f
-Cwgate_c gate_c vss 4f
-Cwgate_d gate_d vss 4f
-* Bridge legs to the capacitors, and the switched supply rail
-Cwlegp legp vss 10f
-Cwlegn legn vss 10f
-Cwvdd_sw vdd_sw vss 10f
 .ends pg_output

@@ -18,7 +18,7 @@ def deck(context):
     supplies = "\n".join(f"Vsupply_{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS)
     saved = " ".join(f"i(vsupply_{block})" for block in BLOCKS)
     return f"""* squelchtap asleep currents
-{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_output.spice")}
+{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice")}
 
 * Supplies and bench bias
 {supplies}

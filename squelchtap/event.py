@@ -42,7 +42,7 @@ def top_deck(context, code):
                       for bit, level in enumerate(bits))
     saved = "v(loadp) v(loadn) i(vsupply) " + " ".join(PROBES.values())
     return f"""* squelchtap event bench
-{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_output.spice", "spice/pg_core.spice", "spice/squelchtap.spice")}
+{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_core.spice", "spice/squelchtap.spice")}
 
 * Supplies and bench bias
 Vsupply vdd 0 {{vdd}}

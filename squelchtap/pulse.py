@@ -61,7 +61,7 @@ def core_deck(context, code_lines, with_gates=True):
     fire = [(0, 0), (FIRE_AT, 1), (UNFIRE_AT, 0), (HALF + FIRE_AT, 1), (HALF + UNFIRE_AT, 0)]
     polarity = [(0, 0), (HALF - 0.2e-9, 1)]
     return f"""* pg_core pulse bench
-{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_output.spice", "spice/pg_core.spice")}
+{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_core.spice")}
 
 * Supplies and bench bias
 Vsupply vdd 0 {{vdd}}

@@ -1,0 +1,550 @@
+# pg_output layout
+
+# Set the driver sizes (total width in um, fingers) from xschem/pg_driver.sch
+set driver_sizes {
+    first_n {3 1}
+    first_p {8 2}
+    last_n  {6 2}
+    last_p  {20 4}
+}
+
+# Set the bridge, header and enable inverter sizes
+set tap_up_size   {32 8}
+set tap_down_size {16 4}
+set keeper_size   {0.42 1}
+set header_size   {48 12}
+set enable_n_size {0.42 1}
+set enable_p_size {0.84 1}
+
+# Set the MIM sides in um
+set reservoir_side 45
+set coupling_side 34
+
+set pitch 0.48
+set side 1
+
+# Snap a number to the 5 nm grid
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Paint a rectangle in leg coordinates, where u grows away from the axis
+proc rect {layer u0 y0 u1 y1} {
+    set x0 [expr {$::side * $u0}]
+    set x1 [expr {$::side * $u1}]
+    if {$x0 > $x1} {lassign [list $x0 $x1] x1 x0}
+    if {$y0 > $y1} {lassign [list $y0 $y1] y1 y0}
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+# Paint a centred square
+proc square {layer u y half} {
+    rect $layer [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
+}
+
+# Draw one via with its metal
+proc via1 {u y} {
+    square via1 $u $y 0.13
+    rect metal1 [expr {$u - 0.13}] [expr {$y - 0.16}] [expr {$u + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$u - 0.13}] [expr {$y - 0.16}] [expr {$u + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {u y} {
+    square via2 $u $y 0.14
+    square metal2 $u $y 0.19
+    square metal3 $u $y 0.19
+}
+
+proc via3 {u y} {
+    square via3 $u $y 0.16
+    square metal3 $u $y 0.2
+    square metal4 $u $y 0.2
+}
+
+proc mcon {u y} {
+    square mcon $u $y 0.085
+    rect metal1 [expr {$u - 0.145}] [expr {$y - 0.115}] [expr {$u + 0.145}] [expr {$y + 0.115}]
+}
+
+# Fill a rectangle with vias at a pitch
+proc via_array {kind u0 y0 u1 y1 step} {
+    set count_u [expr {max(1, int(floor(($u1 - $u0) / $step)) + 1)}]
+    set count_y [expr {max(1, int(floor(($y1 - $y0) / $step)) + 1)}]
+    set start_u [expr {($u0 + $u1 - ($count_u - 1) * $step) / 2.0}]
+    set start_y [expr {($y0 + $y1 - ($count_y - 1) * $step) / 2.0}]
+    for {set i 0} {$i < $count_u} {incr i} {
+        for {set j 0} {$j < $count_y} {incr j} {
+            $kind [expr {$start_u + $i * $step}] [expr {$start_y + $j * $step}]
+        }
+    }
+}
+
+# Label a net on a small patch of metal
+proc label_at {name layer u y {port 0}} {
+    rect $layer [expr {$u - 0.1}] [expr {$y - 0.1}] [expr {$u + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$port} {port make}
+}
+
+# Place a kit device with L = 0.15 and a guard ring, and return its geometry.
+# The generator stretches the fingers of a multi-finger device to a 0.48 um
+# pitch, while a single finger keeps its contacts 0.22 um off its centre.
+proc device {name model total fingers u y} {
+    set width [expr {double($total) / $fingers}]
+    set type [expr {[string match nfet* $model] ? "n" : "p"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $width l 0.15 nf $fingers guard 1]
+    set x [expr {$::side * $u}]
+    box values 0 0 0 0
+    if {$::side < 0} {
+        getcell $cell h child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    }
+    identify $name
+
+    if {$fingers == 1} {
+        set stripes [list [expr {$u - 0.22}] [expr {$u + 0.22}]]
+        set core 0.365
+    } else {
+        set stripes {}
+        for {set i 0} {$i <= $fingers} {incr i} {
+            lappend stripes [expr {$u + ($i - $fingers / 2.0) * $::pitch}]
+        }
+        set core [expr {($fingers - 1) * $::pitch / 2.0 + 0.385}]
+    }
+    set pad [expr {$width / 2.0 + ($type eq "n" ? 0.275 : 0.32)}]
+    set ring_y [expr {$width / 2.0 + ($type eq "n" ? 0.87 : 0.915)}]
+    return [dict create u $u y $y w $width nf $fingers type $type stripes $stripes \
+        ring_u [expr {$core + 0.51}] ring_y $ring_y pad $pad \
+        pad_span [expr {($fingers - 1) * $::pitch / 2.0 + 0.145}]]
+}
+
+# Return the half width of a device's bounding box
+proc half_width {fingers} {
+    if {$fingers == 1} {return 1.055}
+    return [expr {($fingers - 1) * $::pitch / 2.0 + 1.075}]
+}
+
+# Split a size into fingers and finger width
+proc size_fingers {size} {return [lindex $size 1]}
+proc size_width {size} {return [expr {double([lindex $size 0]) / [lindex $size 1]}]}
+
+# Join the top and bottom poly contacts with bars that reach a spine
+proc gate_bars {dev spine_u} {
+    set u [dict get $dev u]
+    set y [dict get $dev y]
+    set pad [dict get $dev pad]
+    set span [dict get $dev pad_span]
+    foreach level [list [expr {$y + $pad}] [expr {$y - $pad}]] {
+        set near [expr {min($u - $span, $spine_u - 0.115)}]
+        set far [expr {max($u + $span, $spine_u + 0.115)}]
+        rect metal1 $near [expr {$level - 0.115}] $far [expr {$level + 0.115}]
+    }
+}
+
+# List the stripes of one terminal; even ones are sources, odd ones drains
+proc stripes_of {dev terminal} {
+    set result {}
+    set index 0
+    foreach stripe [dict get $dev stripes] {
+        if {($index % 2 == 0) == ($terminal eq "s")} {lappend result $stripe}
+        incr index
+    }
+    return $result
+}
+
+# Strap one half of a device in metal2, with via1 on one terminal's stripes,
+# and return the strap's y range
+proc strap {dev terminal half} {
+    set u [dict get $dev u]
+    set y [dict get $dev y]
+    set w [dict get $dev w]
+    set stripes [dict get $dev stripes]
+    set u0 [expr {[lindex $stripes 0] - 0.16}]
+    set u1 [expr {[lindex $stripes end] + 0.16}]
+    if {$w < 1.0} {return [list $y $y]}
+    if {$half eq "upper"} {
+        set y0 [expr {$y + 0.07}]
+        set y1 [expr {$y + $w / 2.0}]
+    } else {
+        set y0 [expr {$y - $w / 2.0}]
+        set y1 [expr {$y - 0.07}]
+    }
+    rect metal2 $u0 $y0 $u1 $y1
+    foreach stripe [stripes_of $dev $terminal] {
+        for {set level [expr {$y0 + 0.16}]} {$level <= $y1 - 0.16 + 1e-6} {set level [expr {$level + 0.56}]} {
+            via1 $stripe $level
+        }
+    }
+    return [list $y0 $y1]
+}
+
+# Drop a via on a narrow device's stripe
+proc centre_via {dev terminal} {
+    set stripe [lindex [stripes_of $dev $terminal] 0]
+    via1 $stripe [dict get $dev y]
+    return $stripe
+}
+
+# Draw a vertical metal2 stub
+proc stub {u y0 y1 {half 0.13}} {
+    rect metal2 [expr {$u - $half}] $y0 [expr {$u + $half}] $y1
+}
+
+# Run one metal2 stub per stripe of a terminal, from via1 along one half of
+# the stripe out to a target level. No strap crosses the other terminal's
+# stripes, which keeps the gate and drain nets off the supplies.
+proc stripe_stubs {dev terminal half target} {
+    set y [dict get $dev y]
+    set w [dict get $dev w]
+    set stripes [stripes_of $dev $terminal]
+    foreach stripe $stripes {
+        if {$w < 1.0} {
+            via1 $stripe $y
+            stub $stripe $y $target
+            continue
+        }
+        if {$half eq "upper"} {
+            set y0 [expr {$y + 0.07}]
+            set y1 [expr {$y + $w / 2.0}]
+        } else {
+            set y0 [expr {$y - $w / 2.0}]
+            set y1 [expr {$y - 0.07}]
+        }
+        for {set level [expr {$y0 + 0.16}]} {$level <= $y1 - 0.16 + 1e-6} {set level [expr {$level + 0.56}]} {
+            via1 $stripe $level
+        }
+        if {$half eq "upper"} {
+            stub $stripe [expr {$y0 + 0.03}] $target
+        } else {
+            stub $stripe $target [expr {$y1 - 0.03}]
+        }
+    }
+    return $stripes
+}
+
+# Tie the guard ring side that faces the rail
+proc ring_ties {dev edge} {
+    set u [dict get $dev u]
+    set ring_u [dict get $dev ring_u]
+    set level [expr {[dict get $dev y] + ($edge eq "top" ? 1 : -1) * ([dict get $dev ring_y] - 0.085)}]
+    set count [expr {int(floor((2 * $ring_u - 0.5) / 0.5)) + 1}]
+    set start [expr {$u - ($count - 1) * 0.25}]
+    for {set i 0} {$i < $count} {incr i} {
+        mcon [expr {$start + $i * 0.5}] $level
+    }
+}
+
+# Stand pfets on the vdd rail and hang nfets from the vss rail
+proc pfet_y {size} {return [expr {$::p_ring_bottom + [size_width $size] / 2.0 + 0.915}]}
+proc nfet_y {size} {return [expr {$::n_ring_top - [size_width $size] / 2.0 - 0.87}]}
+
+# Tie the sources to the rails; the nfet sources under the reservoir also
+# reach its bottom plate
+proc source_to_rail {dev} {
+    if {[dict get $dev type] eq "p"} {
+        foreach stripe [stripe_stubs $dev s lower $::vdd_via] {
+            via1 $stripe $::vdd_via
+        }
+        ring_ties $dev bottom
+    } else {
+        foreach stripe [stripe_stubs $dev s upper $::vss_via] {
+            via1 $stripe $::vss_via
+            if {abs($stripe) < $::reservoir_side / 2.0 - 0.3} {
+                stub $stripe $::vss_via [expr {$::vss_via + 0.64}]
+                via2 $stripe [expr {$::vss_via + 0.45}]
+            }
+        }
+        ring_ties $dev top
+    }
+}
+
+# Draw one inverter stage, pfet below and nfet above, gate spine on the
+# inner edge. The drains meet in the channel on a link of their own, or on
+# the next stage's spine when drain_spine names it.
+proc stage {name n_size p_size n_model p_model inner {drain_spine ""}} {
+    set n_half [half_width [size_fingers $n_size]]
+    set p_half [half_width [size_fingers $p_size]]
+    set half [expr {max($n_half, $p_half)}]
+    set u [expr {$inner + $half}]
+    set n [device ${name}_n $n_model {*}$n_size $u [nfet_y $n_size]]
+    set p [device ${name}_p $p_model {*}$p_size $u [pfet_y $p_size]]
+
+    # Join the gates
+    set spine [expr {$inner + 0.265}]
+    gate_bars $n $spine
+    gate_bars $p $spine
+    set bottom [expr {[dict get $p y] - [dict get $p pad] - 0.115}]
+    set top [expr {[dict get $n y] + [dict get $n pad] + 0.115}]
+    rect metal1 [expr {$spine - 0.115}] $bottom [expr {$spine + 0.115}] $top
+
+    # Tie the sources
+    source_to_rail $n
+    source_to_rail $p
+
+    # Join the drains through the channel
+    set link [expr {$drain_spine eq "" ? $u + 0.22 : $drain_spine}]
+    foreach {dev part level} [list $p upper $::channel_bottom $n lower $::channel_top] {
+        set stripes [stripe_stubs $dev d $part $level]
+        set low [expr {min($link, [lindex $stripes 0]) - 0.13}]
+        set high [expr {max($link, [lindex $stripes end]) + 0.13}]
+        rect metal2 $low [expr {$level - 0.16}] $high [expr {$level + 0.16}]
+        via1 $link $level
+    }
+    if {$drain_spine eq ""} {
+        rect metal1 [expr {$link - 0.13}] $::channel_bottom [expr {$link + 0.13}] $::channel_top
+    }
+
+    return [dict create inner $inner outer [expr {$inner + 2 * $half}] spine $spine \
+        link $link p_gate_y [expr {[dict get $p y] - [dict get $p pad]}]]
+}
+
+# Run a metal2 track along the channel between two via1 points
+proc track {row u0 u1} {
+    set y [dict get $::tracks $row]
+    via1 $u0 $y
+    via1 $u1 $y
+    rect metal2 [expr {min($u0, $u1) - 0.13}] [expr {$y - 0.13}] [expr {max($u0, $u1) + 0.13}] [expr {$y + 0.13}]
+}
+
+# Bring an input from a pin at the bottom edge to a stage's spine
+proc input_pin {name stage} {
+    set u [dict get $stage spine]
+    set y [dict get $stage p_gate_y]
+    via1 $u $y
+    stub $u 0 $y
+    label_at $name metal2 $u 0.3 1
+}
+
+# Draw a tapered driver, input on the inner edge. The first stage's drains
+# land on the last stage's spine, so the middle node crosses the channel once.
+proc driver {name inner} {
+    set sizes $::driver_sizes
+    set first_half [expr {max([half_width [size_fingers [dict get $sizes first_n]]], \
+        [half_width [size_fingers [dict get $sizes first_p]]])}]
+    set last_spine [expr {$inner + 2 * $first_half + 0.265}]
+    set first [stage ${name}_first [dict get $sizes first_n] [dict get $sizes first_p] \
+        nfet_01v8 pfet_01v8_hvt $inner $last_spine]
+    set last [stage ${name}_last [dict get $sizes last_n] [dict get $sizes last_p] \
+        nfet_01v8 pfet_01v8_hvt [dict get $first outer]]
+    return [dict create first $first last $last outer [dict get $last outer]]
+}
+
+# Draw one leg of the H-bridge with its drivers; side -1 is leg P, +1 leg N
+proc leg {name side up down} {
+    set ::side $side
+    set inner $::leg_inner
+
+    # Place the pull-down tap's driver first, so the pull-up tap's gate stays short
+    set drive_down [driver drv_$down $inner]
+    set drive_up [driver drv_$up [dict get $drive_down outer]]
+    set column [dict get $drive_up outer]
+
+    # Place the taps and the keeper
+    set up_half [half_width [size_fingers $::tap_up_size]]
+    set down_half [half_width [size_fingers $::tap_down_size]]
+    set keeper_half [half_width [size_fingers $::keeper_size]]
+    set pull_up [device tap_$up pfet_01v8 {*}$::tap_up_size \
+        [expr {$column + $up_half}] [pfet_y $::tap_up_size]]
+    set pull_down [device tap_$down nfet_01v8 {*}$::tap_down_size \
+        [expr {$column + $down_half}] [nfet_y $::tap_down_size]]
+    set keeper [device keep_$name nfet_01v8 {*}$::keeper_size \
+        [expr {$column + 2 * $down_half + $keeper_half}] [nfet_y $::keeper_size]]
+    set outer [expr {$column + max(2 * $up_half, 2 * ($down_half + $keeper_half))}]
+
+    # Wire the tap gates to the driver outputs
+    set spine [expr {$column + 0.265}]
+    gate_bars $pull_up $spine
+    set bottom [expr {[dict get $pull_up y] - [dict get $pull_up pad] - 0.115}]
+    rect metal1 [expr {$spine - 0.115}] $bottom [expr {$spine + 0.115}] [dict get $::tracks up]
+    track up [dict get $drive_up last link] $spine
+    gate_bars $pull_down $spine
+    set top [expr {[dict get $pull_down y] + [dict get $pull_down pad] + 0.115}]
+    rect metal1 [expr {$spine - 0.115}] [dict get $::tracks down] [expr {$spine + 0.115}] $top
+    track down [dict get $drive_down last link] $spine
+    label_at gate_$up metal2 [expr {$spine - 0.6}] [dict get $::tracks up]
+    label_at gate_$down metal2 [expr {$spine - 0.6}] [dict get $::tracks down]
+
+    # Put the pull-up source on the switched supply
+    set band [strap $pull_up s lower]
+    foreach stripe [stripes_of $pull_up d] {
+        via2 $stripe [expr {[lindex $band 0] + 0.3}]
+        via2 $stripe [expr {[lindex $band 0] + 0.9}]
+    }
+    ring_ties $pull_up bottom
+    source_to_rail $pull_down
+
+    # Join the tap drains and the keeper on a leg plate in the channel
+    set plate_inner [expr {$column + 0.75}]
+    set plate_outer [expr {$outer + 1.9}]
+    rect metal2 $plate_inner $::channel_bottom $plate_outer $::channel_top
+    set band [strap $pull_up d upper]
+    foreach stripe [stripes_of $pull_up d] {
+        stub $stripe [lindex $band 1] $::channel_bottom
+    }
+    set band [strap $pull_down d lower]
+    foreach stripe [stripes_of $pull_down d] {
+        stub $stripe $::channel_top [lindex $band 0]
+    }
+
+    # Tie the keeper gate to the pull-up tap's guard ring, which is vdd
+    set keeper_spine [expr {[dict get $keeper u] - [dict get $keeper ring_u] + 0.085}]
+    gate_bars $keeper $keeper_spine
+    set ring_level [expr {[dict get $pull_up y] + [dict get $pull_up ring_y] - 0.085}]
+    set top [expr {[dict get $keeper y] + [dict get $keeper pad] + 0.115}]
+    rect metal1 [expr {$keeper_spine - 0.115}] [expr {$ring_level - 0.115}] \
+        [expr {$keeper_spine + 0.115}] $top
+    mcon $keeper_spine $ring_level
+    set drain [centre_via $keeper d]
+    stub $drain $::channel_top [dict get $keeper y]
+    source_to_rail $keeper
+
+    # Lift the leg to the coupling capacitor's top plate
+    set stack_inner [expr {$outer + 0.4}]
+    via_array via2 [expr {$stack_inner + 0.2}] [expr {$::channel_bottom + 0.2}] \
+        [expr {$plate_outer - 0.2}] [expr {$::channel_top - 0.2}] 0.6
+    via_array via3 [expr {$stack_inner + 0.2}] [expr {$::channel_bottom + 0.2}] \
+        [expr {$plate_outer - 0.2}] [expr {$::channel_top - 0.2}] 0.6
+    rect metal3 $stack_inner $::channel_bottom $plate_outer $::channel_top
+    rect metal4 $stack_inner $::channel_bottom $plate_outer [expr {$::cap_bottom + 1.0}]
+    label_at leg$name metal2 [expr {$column + 1.5}] \
+        [expr {($::channel_bottom + $::channel_top) / 2.0}]
+
+    # Bring in the tap commands
+    input_pin tap_$up [dict get $drive_up first]
+    input_pin tap_$down [dict get $drive_down first]
+
+    return [dict create outer $outer plate_outer $plate_outer pull_up $pull_up]
+}
+
+# Plan the rows, bottom to top: input pins, vdd rail, pfet row, channel,
+# nfet row, vss rail, capacitors
+set p_ring_bottom 1.5
+set vdd_via [expr {$p_ring_bottom - 0.3}]
+set tallest_p 0
+foreach size [list [dict get $driver_sizes first_p] [dict get $driver_sizes last_p] \
+        $tap_up_size $header_size $enable_p_size] {
+    set tallest_p [expr {max($tallest_p, [size_width $size])}]
+}
+set tallest_n 0
+foreach size [list [dict get $driver_sizes first_n] [dict get $driver_sizes last_n] \
+        $tap_down_size $keeper_size $enable_n_size] {
+    set tallest_n [expr {max($tallest_n, [size_width $size])}]
+}
+set p_row_top [expr {$p_ring_bottom + $tallest_p + 1.83 + 0.18}]
+set channel_bottom [expr {$p_row_top + 0.3}]
+set tracks [dict create middle [expr {$channel_bottom + 0.6}] up [expr {$channel_bottom + 1.2}] \
+    down [expr {$channel_bottom + 1.8}]]
+set channel_top [expr {$channel_bottom + 2.4}]
+set n_row_bottom [expr {$channel_top + 0.3}]
+set n_ring_top [expr {$n_row_bottom + 0.18 + $tallest_n + 1.74}]
+set vss_via [expr {$n_ring_top + 0.3}]
+set cap_bottom [expr {$n_ring_top + 1.3}]
+
+load pg_output
+puts "pg_output: drawing the header and the enable inverter"
+
+# Draw the header on the axis
+set side 1
+set header_half [half_width [size_fingers $header_size]]
+set header [device header pfet_01v8_hvt {*}$header_size 0 [pfet_y $header_size]]
+set header_spine [expr {-$header_half + 0.265}]
+gate_bars $header $header_spine
+rect metal1 [expr {$header_spine - 0.115}] \
+    [expr {[dict get $header y] - [dict get $header pad] - 0.115}] \
+    [expr {$header_spine + 0.115}] [dict get $tracks middle]
+set band [strap $header s lower]
+foreach stripe [stripes_of $header s] {
+    stub $stripe $vdd_via [lindex $band 1]
+    via1 $stripe $vdd_via
+}
+ring_ties $header bottom
+set band [strap $header d upper]
+foreach stripe [stripes_of $header s] {
+    via2 $stripe [expr {[lindex $band 0] + 0.3}]
+    via2 $stripe [expr {[lindex $band 1] - 0.3}]
+}
+
+# Draw the enable inverter mirrored, so that its inner edge faces the header
+set side -1
+set enable [stage enable $enable_n_size $enable_p_size nfet_01v8 pfet_01v8 $header_half]
+set side 1
+track middle [expr {-[dict get $enable link]}] $header_spine
+label_at enable_b metal1 $header_spine [expr {[dict get $header y]}]
+set side -1
+input_pin bias_en $enable
+set side 1
+set leg_inner [expr {$header_half + 2 * max([half_width [size_fingers $enable_n_size]], \
+    [half_width [size_fingers $enable_p_size]])}]
+
+# Draw the legs as mirror images about the axis
+puts "pg_output: drawing legs P and N"
+set leg_p [leg p -1 a b]
+set leg_n [leg n 1 c d]
+set side 1
+set tap_outer [expr {[dict get $leg_n pull_up u] + [dict get $leg_n pull_up ring_u] + 0.18}]
+
+# Join the wells along each row
+rect nwell [expr {-$tap_outer}] [expr {$p_ring_bottom - 0.18}] $tap_outer $p_row_top
+set n_outer [expr {[dict get $leg_n outer]}]
+rect pwell [expr {-$n_outer}] $n_row_bottom $n_outer [expr {$n_ring_top + 0.18}]
+
+# Draw the rails and label the supplies
+rect metal1 [expr {-$tap_outer}] [expr {$vdd_via - 0.3}] $tap_outer [expr {$p_ring_bottom + 0.2}]
+rect metal1 [expr {-$n_outer}] [expr {$n_ring_top - 0.2}] $n_outer [expr {$vss_via + 0.3}]
+label_at vdd metal1 0 [expr {$vdd_via - 0.1}] 1
+label_at vss metal1 0 [expr {$vss_via + 0.1}] 1
+
+# Run the switched supply in metal3 along the foot of the pfet row, away
+# from the driver outputs, and over the header's drains
+set bus_bottom [expr {$p_ring_bottom + 0.6}]
+set bus_top [expr {$p_row_top - 0.2}]
+rect metal3 [expr {-$tap_outer}] $bus_bottom $tap_outer [expr {$bus_bottom + 1.5}]
+set header_block [expr {$header_half - 0.5}]
+rect metal3 [expr {-$header_block}] $bus_bottom $header_block $bus_top
+label_at vdd_sw metal3 0 [expr {$bus_top - 0.3}]
+
+# Draw a MIM capacitor with its bottom plate 0.2 um around the top
+proc mim {centre bottom size} {
+    set ::side 1
+    set u0 [expr {$centre - $size / 2.0}]
+    set u1 [expr {$centre + $size / 2.0}]
+    set top [expr {$bottom + $size}]
+    rect mimcap $u0 $bottom $u1 $top
+    rect mimcc [expr {$u0 + 0.2}] [expr {$bottom + 0.2}] [expr {$u1 - 0.2}] [expr {$top - 0.2}]
+    rect metal4 [expr {$u0 + 0.195}] [expr {$bottom + 0.195}] [expr {$u1 - 0.195}] [expr {$top - 0.195}]
+    rect metal3 [expr {$u0 - 0.2}] [expr {$bottom - 0.2}] [expr {$u1 + 0.2}] [expr {$top + 0.2}]
+}
+# Place the reservoir on the axis and a coupling capacitor on each side
+puts "pg_output: drawing the capacitors"
+set cap_gap 1.7
+mim 0 $cap_bottom $reservoir_side
+set coupling_centre [expr {$reservoir_side / 2.0 + $cap_gap + $coupling_side / 2.0}]
+mim [expr {-$coupling_centre}] $cap_bottom $coupling_side
+mim $coupling_centre $cap_bottom $coupling_side
+label_at outp metal3 [expr {-$coupling_centre}] [expr {$cap_bottom - 0.1}] 1
+label_at outn metal3 $coupling_centre [expr {$cap_bottom - 0.1}] 1
+
+# Bring the reservoir's top plate down to the switched supply
+rect metal4 -3 [expr {$bus_bottom + 0.5}] 3 [expr {$cap_bottom + 1.0}]
+via_array via3 -2.6 [expr {$bus_bottom + 0.9}] 2.6 [expr {$bus_top - 0.4}] 0.7
+
+# Extend the reservoir's bottom plate over the vss rail, where the nfet
+# sources and a row of vias on the axis reach it
+set plate_half [expr {$reservoir_side / 2.0 + 0.2}]
+rect metal3 [expr {-$plate_half}] [expr {$n_ring_top - 0.2}] $plate_half $cap_bottom
+rect metal2 -2.8 [expr {$vss_via - 0.16}] 4.2 [expr {$vss_via + 0.64}]
+for {set u -2.5} {$u < 3.6} {set u [expr {$u + 1.0}]} {
+    via1 $u $vss_via
+    via2 $u [expr {$vss_via + 0.45}]
+}
+
+# Write the layout and its device cells
+select top cell
+save pg_output
+writeall force
+gds write pg_output.gds
+puts "pg_output: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
+quit -noprompt
