@@ -23,6 +23,9 @@ set coupling_side 34
 set pitch 0.48
 set side 1
 
+# Keep gate bars and spines narrow, as they load the weak driver nodes
+set spine_half 0.085
+
 # Snap a number to the 5 nm grid
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -93,8 +96,23 @@ proc label_at {name layer u y {port 0}} {
 proc device {name model total fingers u y} {
     set width [expr {double($total) / $fingers}]
     set type [expr {[string match nfet* $model] ? "n" : "p"}]
+    # Cover each stripe with metal1 only on its own terminal's half, so that
+    # source and drain metal never run side by side; the generator's drain
+    # stripes are the even ones here
+    set lower_half "+45"
+    set upper_half "-45"
+    if {$width < 1.0} {
+        set even_cover 100
+        set odd_cover 100
+    } elseif {$type eq "p"} {
+        set even_cover $lower_half
+        set odd_cover $upper_half
+    } else {
+        set even_cover $upper_half
+        set odd_cover $lower_half
+    }
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-        w $width l 0.15 nf $fingers guard 1]
+        w $width l 0.15 nf $fingers guard 1 viadrn $even_cover viasrc $odd_cover]
     set x [expr {$::side * $u}]
     box values 0 0 0 0
     if {$::side < 0} {
@@ -138,9 +156,9 @@ proc gate_bars {dev spine_u} {
     set pad [dict get $dev pad]
     set span [dict get $dev pad_span]
     foreach level [list [expr {$y + $pad}] [expr {$y - $pad}]] {
-        set near [expr {min($u - $span, $spine_u - 0.115)}]
-        set far [expr {max($u + $span, $spine_u + 0.115)}]
-        rect metal1 $near [expr {$level - 0.115}] $far [expr {$level + 0.115}]
+        set near [expr {min($u - $span, $spine_u - $::spine_half)}]
+        set far [expr {max($u + $span, $spine_u + $::spine_half)}]
+        rect metal1 $near [expr {$level - $::spine_half}] $far [expr {$level + $::spine_half}]
     }
 }
 
@@ -167,9 +185,9 @@ proc strap {dev terminal half} {
     if {$w < 1.0} {return [list $y $y]}
     if {$half eq "upper"} {
         set y0 [expr {$y + 0.07}]
-        set y1 [expr {$y + $w / 2.0}]
+        set y1 [expr {$y + $w / 2.0 - 0.1}]
     } else {
-        set y0 [expr {$y - $w / 2.0}]
+        set y0 [expr {$y - $w / 2.0 + 0.1}]
         set y1 [expr {$y - 0.07}]
     }
     rect metal2 $u0 $y0 $u1 $y1
@@ -276,9 +294,9 @@ proc stage {name n_size p_size n_model p_model inner {drain_spine ""}} {
     set spine [expr {$inner + 0.265}]
     gate_bars $n $spine
     gate_bars $p $spine
-    set bottom [expr {[dict get $p y] - [dict get $p pad] - 0.115}]
-    set top [expr {[dict get $n y] + [dict get $n pad] + 0.115}]
-    rect metal1 [expr {$spine - 0.115}] $bottom [expr {$spine + 0.115}] $top
+    set bottom [expr {[dict get $p y] - [dict get $p pad] - $::spine_half}]
+    set top [expr {[dict get $n y] + [dict get $n pad] + $::spine_half}]
+    rect metal1 [expr {$spine - $::spine_half}] $bottom [expr {$spine + $::spine_half}] $top
 
     # Tie the sources
     source_to_rail $n
@@ -357,12 +375,12 @@ proc leg {name side up down} {
     # Wire the tap gates to the driver outputs
     set spine [expr {$column + 0.265}]
     gate_bars $pull_up $spine
-    set bottom [expr {[dict get $pull_up y] - [dict get $pull_up pad] - 0.115}]
-    rect metal1 [expr {$spine - 0.115}] $bottom [expr {$spine + 0.115}] [dict get $::tracks up]
+    set bottom [expr {[dict get $pull_up y] - [dict get $pull_up pad] - $::spine_half}]
+    rect metal1 [expr {$spine - $::spine_half}] $bottom [expr {$spine + $::spine_half}] [dict get $::tracks up]
     track up [dict get $drive_up last link] $spine
     gate_bars $pull_down $spine
-    set top [expr {[dict get $pull_down y] + [dict get $pull_down pad] + 0.115}]
-    rect metal1 [expr {$spine - 0.115}] [dict get $::tracks down] [expr {$spine + 0.115}] $top
+    set top [expr {[dict get $pull_down y] + [dict get $pull_down pad] + $::spine_half}]
+    rect metal1 [expr {$spine - $::spine_half}] [dict get $::tracks down] [expr {$spine + $::spine_half}] $top
     track down [dict get $drive_down last link] $spine
     label_at gate_$up metal2 [expr {$spine - 0.6}] [dict get $::tracks up]
     label_at gate_$down metal2 [expr {$spine - 0.6}] [dict get $::tracks down]
@@ -393,9 +411,9 @@ proc leg {name side up down} {
     set keeper_spine [expr {[dict get $keeper u] - [dict get $keeper ring_u] + 0.085}]
     gate_bars $keeper $keeper_spine
     set ring_level [expr {[dict get $pull_up y] + [dict get $pull_up ring_y] - 0.085}]
-    set top [expr {[dict get $keeper y] + [dict get $keeper pad] + 0.115}]
-    rect metal1 [expr {$keeper_spine - 0.115}] [expr {$ring_level - 0.115}] \
-        [expr {$keeper_spine + 0.115}] $top
+    set top [expr {[dict get $keeper y] + [dict get $keeper pad] + $::spine_half}]
+    rect metal1 [expr {$keeper_spine - $::spine_half}] [expr {$ring_level - 0.115}] \
+        [expr {$keeper_spine + $::spine_half}] $top
     mcon $keeper_spine $ring_level
     set drain [centre_via $keeper d]
     stub $drain $::channel_top [dict get $keeper y]
@@ -435,9 +453,8 @@ foreach size [list [dict get $driver_sizes first_n] [dict get $driver_sizes last
 }
 set p_row_top [expr {$p_ring_bottom + $tallest_p + 1.83 + 0.18}]
 set channel_bottom [expr {$p_row_top + 0.3}]
-set tracks [dict create middle [expr {$channel_bottom + 0.6}] up [expr {$channel_bottom + 1.2}] \
-    down [expr {$channel_bottom + 1.8}]]
-set channel_top [expr {$channel_bottom + 2.4}]
+set tracks [dict create up [expr {$channel_bottom + 0.6}] down [expr {$channel_bottom + 1.2}]]
+set channel_top [expr {$channel_bottom + 1.8}]
 set n_row_bottom [expr {$channel_top + 0.3}]
 set n_ring_top [expr {$n_row_bottom + 0.18 + $tallest_n + 1.74}]
 set vss_via [expr {$n_ring_top + 0.3}]
@@ -452,9 +469,9 @@ set header_half [half_width [size_fingers $header_size]]
 set header [device header pfet_01v8_hvt {*}$header_size 0 [pfet_y $header_size]]
 set header_spine [expr {-$header_half + 0.265}]
 gate_bars $header $header_spine
-rect metal1 [expr {$header_spine - 0.115}] \
-    [expr {[dict get $header y] - [dict get $header pad] - 0.115}] \
-    [expr {$header_spine + 0.115}] [dict get $tracks middle]
+rect metal1 [expr {$header_spine - $spine_half}] \
+    [expr {[dict get $header y] - [dict get $header pad] - $spine_half}] \
+    [expr {$header_spine + $spine_half}] [dict get $tracks up]
 set band [strap $header s lower]
 foreach stripe [stripes_of $header s] {
     stub $stripe $vdd_via [lindex $band 1]
@@ -471,7 +488,7 @@ foreach stripe [stripes_of $header s] {
 set side -1
 set enable [stage enable $enable_n_size $enable_p_size nfet_01v8 pfet_01v8 $header_half]
 set side 1
-track middle [expr {-[dict get $enable link]}] $header_spine
+track up [expr {-[dict get $enable link]}] $header_spine
 label_at enable_b metal1 $header_spine [expr {[dict get $header y]}]
 set side -1
 input_pin bias_en $enable
