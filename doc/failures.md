@@ -37,3 +37,11 @@ At ss_cold and ss_hot the stage delay is 1.5 to 2 times its tt value (199 ps and
 ## Bench clock ended a run
 
 The per-block asleep bench stopped at 132 ns with a time step too small. The bench clock had a high time of exactly half a period minus one edge, so two breakpoints fell a rounding error apart. The clock of the asleep and event benches now keeps them 40 ps apart.
+
+## Bench buffers could not carry a lobe-wide window
+
+The first output bench fed each tap command as a 95 ps pulse through a kit buf_2. At tt the buffer output dipped only to 0.91 V, so gate_a never fell and the output was 26 mV. A single buffer cannot pass a pulse much shorter than its own rise and fall. The bench now forms each window in a kit nand2_4 from two steps 95 ps apart, as the tap logic does, and B and D pass a nand2_4 too, so every tap sees the same gate delay.
+
+## Layout load on the driver nodes
+
+The first extraction of pg_output gave a 59 ps gate_a edge at tt and a polarity mismatch of 9.3% in the pulse bench, against 38 ps and 0.7% on the schematic. Source and drain metal1 stripes ran side by side over the full finger, the straps were full width, and the vdd_sw bus in metal3 crossed the drivers. Each stripe now carries metal1 only over its own terminal's half, gate bars and spines are narrow, the driver middle node crosses the channel once, and the vdd_sw bus is narrower. The edge came to 50 ps and the mismatch to 4.1% (pulse bench, tt, extracted). The driver itself was sized for 4 fF of wire per gate, where the layout gives about 9 fF on each gate net and 7 fF on each middle node.
