@@ -3,10 +3,12 @@
 .subckt pg_output vdd vss bias_en tap_a tap_b tap_c tap_d outp outn
 
 * Tap drivers, one per tap
-xdrv_a vdd vss tap_a gate_a pg_driver
-xdrv_b vdd vss tap_b gate_b pg_driver
-xdrv_c vdd vss tap_c gate_c pg_driver
-xdrv_d vdd vss tap_d gate_d pg_driver
+* The A and C drivers close their windows on the B and D steps, so each window
+* forms in the stage that drives the tap gate. B and D hold in at vdd.
+xdrv_a vdd vss tap_a gate_a tap_b pg_driver
+xdrv_b vdd vss vdd gate_b tap_b pg_driver
+xdrv_c vdd vss tap_c gate_c tap_d pg_driver
+xdrv_d vdd vss vdd gate_d tap_d pg_driver
 
 xbridge vdd vss vdd_sw gate_a gate_b gate_c gate_d legp legn pg_bridge
 

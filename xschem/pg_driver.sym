@@ -23,5 +23,8 @@ T {in} -95 36 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=out dir=out}
 L 4 100 0 120 0 {}
 T {out} 95 -4 0 1 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=off dir=in}
+L 4 -120 60 -100 60 {}
+T {off} -95 56 0 0 0.2 0.2 {}
 T {@symname} -60 85 0 0 0.25 0.25 {}
 T {@name} 105 -35 0 0 0.2 0.2 {}
