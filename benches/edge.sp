@@ -12,6 +12,8 @@
 .param disarm2=8.5n
 .param unfire1=4.5n
 .param unfire2=9.5n
+.param stray=11.5n
+.param unstray=13n
 
 * Supplies
 Vsupply vdd 0 {vdd}
@@ -21,13 +23,17 @@ Vbench vbench 0 {vdd}
 Ven bias_en_src 0 {vdd}
 Ren bias_en_src bias_en 1k
 
-* Timed inputs through kit buffers, one pulse of each polarity
+* Timed inputs through kit buffers, one pulse of each polarity, then the delay
+* taps fire in reverse order with arm low, which must move no tap
 Vt1 t1_src 0 PWL(0 0 {fire1} 0 {fire1+rise} {vdd} {unfire1} {vdd} {unfire1+rise} 0
-+ {fire2} 0 {fire2+rise} {vdd} {unfire2} {vdd} {unfire2+rise} 0)
++ {fire2} 0 {fire2+rise} {vdd} {unfire2} {vdd} {unfire2+rise} 0
++ {stray+2*lobe} 0 {stray+2*lobe+rise} {vdd} {unstray} {vdd} {unstray+rise} 0)
 Vt2 t2_src 0 PWL(0 0 {fire1+lobe} 0 {fire1+lobe+rise} {vdd} {unfire1} {vdd} {unfire1+rise} 0
-+ {fire2+lobe} 0 {fire2+lobe+rise} {vdd} {unfire2} {vdd} {unfire2+rise} 0)
++ {fire2+lobe} 0 {fire2+lobe+rise} {vdd} {unfire2} {vdd} {unfire2+rise} 0
++ {stray+lobe} 0 {stray+lobe+rise} {vdd} {unstray} {vdd} {unstray+rise} 0)
 Vt3 t3_src 0 PWL(0 0 {fire1+2*lobe} 0 {fire1+2*lobe+rise} {vdd} {unfire1} {vdd} {unfire1+rise} 0
-+ {fire2+2*lobe} 0 {fire2+2*lobe+rise} {vdd} {unfire2} {vdd} {unfire2+rise} 0)
++ {fire2+2*lobe} 0 {fire2+2*lobe+rise} {vdd} {unfire2} {vdd} {unfire2+rise} 0
++ {stray} 0 {stray+rise} {vdd} {unstray} {vdd} {unstray+rise} 0)
 Varm arm_src 0 PWL(0 0 0.5n 0 {0.5n+rise} {vdd} {disarm1} {vdd} {disarm1+rise} 0
 + 5.5n 0 {5.5n+rise} {vdd} {disarm2} {vdd} {disarm2+rise} 0)
 Vpol pol_src 0 PWL(0 0 4.8n 0 {4.8n+rise} {vdd})
@@ -64,7 +70,7 @@ Cwtapd tap_d 0 3f
 set num_threads=1
 save v(vdd) v(xout.gate_a) v(xout.gate_b) v(xout.gate_c) v(xout.gate_d) v(loadp) v(loadn)
 + i(vsense_t1) i(vsense_t2) i(vsense_t3)
-tran 1p 10.5n 0 2p
+tran 1p 14.5n 0 2p
 
 * Thresholds from the supply
 let supply = v(vdd)[0]
@@ -73,12 +79,17 @@ let low = 0.1 * supply
 let high = 0.9 * supply
 
 let diff = v(loadp) - v(loadn)
+let on_a = supply - v(xout.gate_a)
+let on_c = supply - v(xout.gate_c)
+let on_b = v(xout.gate_b)
+let on_d = v(xout.gate_d)
 
 * Collect both polarities, then take the worst
 let windows = 0 * vector(4)
 let overlaps = 0 * vector(4)
 let edges = 0 * vector(16)
 let pps = 0 * vector(2)
+let releases = 0 * vector(4)
 let index = 0
 foreach fire $&fire1 $&fire2
   let start = $fire - 0.3e-9
@@ -110,6 +121,10 @@ foreach fire $&fire1 $&fire2
   meas tran b_rise_hi when v(xout.gate_b)=$&high rise=1 td=$&start
   meas tran d_rise_lo when v(xout.gate_d)=$&low rise=1 td=$&start
   meas tran d_rise_hi when v(xout.gate_d)=$&high rise=1 td=$&start
+  meas tran b_off when v(xout.gate_b)=$&middle fall=1 td=$&reset
+  meas tran d_off when v(xout.gate_d)=$&middle fall=1 td=$&reset
+  let releases[2 * index] = 1e12 * (b_off - reset)
+  let releases[2 * index + 1] = 1e12 * (d_off - reset)
   meas tran b_fall_hi when v(xout.gate_b)=$&high fall=1 td=$&reset
   meas tran b_fall_lo when v(xout.gate_b)=$&low fall=1 td=$&reset
   meas tran d_fall_hi when v(xout.gate_d)=$&high fall=1 td=$&reset
@@ -133,6 +148,43 @@ echo "windows A C, A C: $&windows ps"
 echo "overlaps P N, P N: $&overlaps ps"
 echo "edges A fall rise, C fall rise, B D rise, B D fall: $&edges ps"
 
+* Largest pull of any tap gate toward on while every tap must be off: before
+* the first pulse, from 1.2 ns after each fire (A, C) or 1.6 ns after arm
+* falls (B, D, which drop four gates after A and C) to the next fire, and
+* through the disarmed taps
+let strays = 0 * vector(8)
+let before = fire1 - 0.2e-9
+let a_from1 = fire1 + 1.2e-9
+let a_from2 = fire2 + 1.2e-9
+let b_from1 = fire1 + 3.6e-9
+let b_from2 = fire2 + 3.6e-9
+let gap_end = fire2 - 0.2e-9
+let last = 14.5e-9
+let index = 0
+foreach name on_a on_c on_b on_d
+  meas tran early max $name from=0 to=$&before
+  let strays[index] = early
+  let index = index + 1
+end
+foreach name on_a on_c
+  meas tran gap1 max $name from=$&a_from1 to=$&gap_end
+  meas tran gap2 max $name from=$&a_from2 to=$&last
+  let strays[index] = gap1
+  if gap2 > gap1
+    let strays[index] = gap2
+  end
+  let index = index + 1
+end
+foreach name on_b on_d
+  meas tran gap1 max $name from=$&b_from1 to=$&gap_end
+  meas tran gap2 max $name from=$&b_from2 to=$&last
+  let strays[index] = gap1
+  if gap2 > gap1
+    let strays[index] = gap2
+  end
+  let index = index + 1
+end
+
 * Charge that each delay tap delivers on its rising edge of the first pulse
 let from_t1 = fire1
 let from_t2 = fire1 + lobe
@@ -150,6 +202,8 @@ let window_max = vecmax(windows)
 let overlap_max = vecmax(overlaps)
 let edge_max = vecmax(edges)
 let pp_min = vecmin(pps)
+let stray_max = 1e3 * vecmax(strays)
+let release_max = vecmax(releases)
 let cin_t1 = 1e15 * q_t1 / supply
 let cin_t2 = 1e15 * q_t2 / supply
 let cin_t3 = 1e15 * q_t3 / supply
@@ -159,6 +213,8 @@ echo "tap_window_max_ps = $&window_max"
 echo "leg_overlap_ps = $&overlap_max"
 echo "gate_edge_ps = $&edge_max"
 echo "diff_pp_mv = $&pp_min"
+echo "off_gate_stray_mv = $&stray_max"
+echo "step_release_ps = $&release_max"
 echo "t1_cin_ff = $&cin_t1"
 echo "t2_cin_ff = $&cin_t2"
 echo "t3_cin_ff = $&cin_t3"
