@@ -65,6 +65,7 @@ Cwtapd tap_d 0 3f
 .csparam lobe={lobe}
 .csparam fire1={fire1}
 .csparam fire2={fire2}
+.csparam disarm1={disarm1}
 
 .control
 set num_threads=1
@@ -94,7 +95,7 @@ let index = 0
 foreach fire $&fire1 $&fire2
   let start = $fire - 0.3e-9
   let stop = $fire + 2e-9
-  let reset = $fire + 2e-9
+  let reset = $fire + disarm1 - fire1
 
   * Gate crossings at half supply, A and C active low, B and D active high
   meas tran a_on when v(xout.gate_a)=$&middle fall=1 td=$&start
@@ -156,8 +157,8 @@ let strays = 0 * vector(8)
 let before = fire1 - 0.2e-9
 let a_from1 = fire1 + 1.2e-9
 let a_from2 = fire2 + 1.2e-9
-let b_from1 = fire1 + 3.6e-9
-let b_from2 = fire2 + 3.6e-9
+let b_from1 = disarm1 + 1.6e-9
+let b_from2 = fire2 + disarm1 - fire1 + 1.6e-9
 let gap_end = fire2 - 0.2e-9
 let last = 14.5e-9
 let index = 0
