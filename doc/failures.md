@@ -45,3 +45,11 @@ The first output bench fed each tap command as a 95 ps pulse through a kit buf_2
 ## Layout load on the driver nodes
 
 The first extraction of pg_output gave a 59 ps gate_a edge at tt and a polarity mismatch of 9.3% in the pulse bench, against 38 ps and 0.7% on the schematic. Source and drain metal1 stripes ran side by side over the full finger, the straps were full width, and the vdd_sw bus in metal3 crossed the drivers. Each stripe now carries metal1 only over its own terminal's half, gate bars and spines are narrow, the driver middle node crosses the channel once, and the vdd_sw bus is narrower. The edge came to 50 ps and the mismatch to 4.1% (pulse bench, tt, extracted). The driver itself was sized for 4 fF of wire per gate, where the layout gives about 9 fF on each gate net and 7 fF on each middle node.
+
+## Windows lost in the drivers at the slow corners
+
+With the window formed in pg_edge and passed through the two-stage hvt driver on vdd, 90 ps windows vanished at ss_cold and ss_hot (edge bench, schematic), because at 1.62 V every stage's delay and edge is comparable to the window. Standard-vt drivers on vdd_sw pulled the switched supply down to 1.60 V at tt, past the 10% droop budget, and standard-vt drivers left on vdd would leak about 6 uA at ff_hot. The tap logic now passes only steps, and each window forms in the last stage of its driver, a NAND of the step that turns the tap on and the complement of the step that turns it off. The edge bench gives 86 to 88 ps windows at ss_cold for a 90 ps tap spacing, and 90 to 91 ps at tt (schematic).
+
+## Window spread across the corners in the tap logic
+
+Taking the true and complement of one step, a pass gate against a tristate inside pg_edge, gave a 25 to 30 ps spread of the windows across the corners. Small pol_q buffers let the steering pass gates kick pol_b by 0.15 V, so the two windows differed by 11 ps at ss_cold. Spare role inverters without a load put about 2 ps more on t1 and t3 than on t2, and A/C output stages of another size than the B/D ones spread the windows from 80 to 92 ps. The four paths in pg_edge are now alike, with the one non-inverting element (an always-on pass gate) moved into the driver's input, 8 um and 16 um pol buffers, dummy loads on the spares, equal output stages, and a dummy off input on tap_a and tap_c to match tap_b and tap_d, which each feed two drivers.
