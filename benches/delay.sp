@@ -15,7 +15,7 @@ Xfire fire_src 0 0 vbench vbench fire sky130_fd_sc_hd__buf_2
 Varm arm_src 0 {vdd}
 Xarm arm_src 0 0 vbench vbench arm sky130_fd_sc_hd__buf_2
 
-* One delay line per code, loaded by pg_edge, its drivers and the bridge
+* One delay line per code, loaded by pg_edge and the output stage
 .subckt line vdd bias_en trim_level fire arm t1 t2 t3 probe
 Ibias 0 ibias {ibias}
 Cpin ibias 0 0.25p
@@ -25,13 +25,7 @@ Rtrim2 trim_level trim2 1k
 Xbias vdd 0 ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
 Xdelay vdd 0 fire vbn vcn t1 t2 t3 pg_delay
 Xedge vdd 0 t1 t2 t3 arm 0 tap_a tap_b tap_c tap_d pg_edge
-Xdriver_a vdd 0 tap_a gate_a pg_driver
-Xdriver_b vdd 0 tap_b gate_b pg_driver
-Xdriver_c vdd 0 tap_c gate_c pg_driver
-Xdriver_d vdd 0 tap_d gate_d pg_driver
-Xbridge vdd 0 vdd gate_a gate_b gate_c gate_d legp legn pg_bridge
-Ccouplep legp outp 2.4p
-Ccouplen legn outn 2.4p
+Xout vdd 0 bias_en tap_a tap_b tap_c tap_d outp outn pg_output
 Xpadp outp loadp pad_load
 Xpadn outn loadn pad_load
 
