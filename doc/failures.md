@@ -32,7 +32,7 @@ Two minimum nfets pulled the A and C turn-on edges low while arm was low, meant 
 
 ## Slow corners out of band
 
-At ss_cold and ss_hot the stage delay is 1.5 to 2 times its tt value (199 ps and 146 ps at code 0 against 98 ps), so the PSD peak falls to about 2.0 GHz and 2.5 GHz, below the band, at every code. The starving current itself drops: the bias bench gives 154 uA at code 0 at ss_cold against 403 uA at tt, because vcn (1.0 V at ss_cold against 1.2 V at tt) comes from a diode fed by a pfet and leaves the source device in triode. A vcn made as a replica of the cascode on a replica source, fed by a mirrored current, would track the corner. The hvt restoring pfet also trips only when mid has fallen to about 0.5 V, and the input switch needs a high gate voltage at 1.62 V. A standard-vt restoring pfet shortens the ss_cold stage only from 199 ps to 183 ps. A wider cascode with a higher vcn brings it to 146 ps, but the tap logic, with its hvt pull-ups, then no longer passes the shorter windows at ss_cold. This stays open in signoff/pending.
+At ss_cold and ss_hot the first circuit's stage delay was 1.5 to 2 times its tt value (199 ps and 146 ps at code 0 against 98 ps), so the PSD peak fell to about 2.0 GHz and 2.5 GHz, below the band, at every code. The bias bench gave 154 uA of starving current at code 0 at ss_cold against 403 uA at tt. Two faults caused it. The trim switches sat between ibias and vbn with only vdd minus vbn (about 0.8 V) of gate drive, so at ss_cold they could not pass the bench current, the ibias node rose far above vbn and only 5.1 of the 10 uA reached the base segment. And vcn came from a diode fed by an hvt pfet, unrelated to the reference, so at 1.62 V it dropped to 1.0 V and left the source device in triode. Most of the stage delay was also unstarved (switch turn-on, hvt restoring pull-up), and that part doubles from tt to ss_cold. The trim switches now sit at the source side of their segments, vcn comes from a replica of the cascode on a replica source (a trimmed copy of the reference), and the stage was reworked as the notes below describe.
 
 ## Bench clock ended a run
 
@@ -53,3 +53,23 @@ With the window formed in pg_edge and passed through the two-stage hvt driver on
 ## Window spread across the corners in the tap logic
 
 Taking the true and complement of one step, a pass gate against a tristate inside pg_edge, gave a 25 to 30 ps spread of the windows across the corners. Small pol_q buffers let the steering pass gates kick pol_b by 0.15 V, so the two windows differed by 11 ps at ss_cold. Spare role inverters without a load put about 2 ps more on t1 and t3 than on t2, and A/C output stages of another size than the B/D ones spread the windows from 80 to 92 ps. The four paths in pg_edge are now alike, with the one non-inverting element (an always-on pass gate) moved into the driver's input, 8 um and 16 um pol buffers, dummy loads on the spares, equal output stages, and a dummy off input on tap_a and tap_c to match tap_b and tap_d, which each feed two drivers.
+
+## Restoring pull-up that tripped late
+
+The hvt restoring pfet of the delay stage conducted only once mid had fallen close to the bottom of its swing (it needs about 1.2 V of gate drive at ss_cold), which left about 40 ps of unstarved output edge in every stage. A ratioed restoring stage (a 12 um hvt pull-up switched on by a local inverter of the input, against a 4 um pull-down gated by mid) put the trip near an nfet threshold, but its trip moved with temperature. The mid swing then ran from about 0.4 V at ss_hot to 0.8 V at ff_cold, and at ff_cold the cascode, with only 0.56 V of drive from a 1.12 V vcn, passed 7 to 14 uA against the source's 46 uA for about 200 ps. The stage delay at code 7 reached 455 ps at ff_cold and only 104 ps at ss_hot (delay bench, schematic), so no single trim range served both.
+
+## Trim range spent in weak inversion
+
+The first reworked bias moved the starving current by 8.5 times from code 0 to code 7 (375 uA to 44 uA at tt, bias bench), to make up for a stage whose unstarved part was about 50 ps at tt. At code 7 the source then ran in weak inversion, where its current follows temperature and threshold, so the trim steps changed size from corner to corner and the corner spread at code 7 reached 4.4 against the 1.5 budget.
+
+## Slow cascode bias at wake
+
+The first replica feed, a pfet that ran out of headroom near the top of its range, let vcn settle in 13 ns after power-down release. Low-Vt replica cascodes and a 60 uA standard-Vt feed brought the starving current to within 2% in 1.3 ns at tt and 1.8 ns at ss_cold (bias bench, code 0, schematic).
+
+## Delay taps left high after fire fell
+
+With weak reset devices in the delay stage, t2 and t3 were still high 2 ns after fire fell, so the pulse bench's second pulse (fired 2 ns later) could not rise. The reset devices were restored to their earlier sizes. The sequencer leaves a whole clock period between fire falling and the next fire, so only the bench saw this.
+
+## Pulse after a long sleep faster at code 7
+
+At code 7 the first pulse after a long sleep ran about 8% faster than one 20 ns after the last (delay bench, tt). At wake the drains of the replica and sink copies rise and lift vbn by about 6 mV, which recovers with a time constant of about 8 ns, and at code 7 the source ran in weak inversion, where 3 mV is worth about 7% of current. Parking vcn on ground and removing the vbn reservoir did not help.
