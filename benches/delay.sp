@@ -23,7 +23,7 @@ Rtrim0 trim_level trim0 1k
 Rtrim1 trim_level trim1 1k
 Rtrim2 trim_level trim2 1k
 Xbias vdd 0 ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
-Xdelay vdd 0 fire vbn vcn t1 t2 t3 pg_delay
+Xdelay vdd 0 bias_en fire vbn vcn t1 t2 t3 pg_delay
 Xedge vdd 0 t1 t2 t3 arm 0 tap_a tap_b tap_c tap_d pg_edge
 Xout vdd 0 bias_en tap_a tap_b tap_c tap_d outp outn pg_output
 Xpadp outp loadp pad_load

@@ -4,7 +4,7 @@
 
 * Bias and delay line
 xbias vdd vss ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
-xdelay vdd vss fire vbn vcn t1 t2 t3 pg_delay
+xdelay vdd vss bias_en fire vbn vcn t1 t2 t3 pg_delay
 
 * Tap logic and output stage
 xedge vdd vss t1 t2 t3 arm pol_q tap_a tap_b tap_c tap_d pg_edge

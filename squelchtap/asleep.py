@@ -40,7 +40,7 @@ Rtrim0 trim_src trim0 1k
 Rtrim1 0 trim1 1k
 Rtrim2 trim_src trim2 1k
 Xbias vdd_bias 0 ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
-Xdelay vdd_delay 0 fire vbn vcn t1 t2 t3 pg_delay
+Xdelay vdd_delay 0 bias_en fire vbn vcn t1 t2 t3 pg_delay
 Xedge vdd_edge 0 t1 t2 t3 arm pol_q tap_a tap_b tap_c tap_d pg_edge
 Xout vdd_output 0 bias_en tap_a tap_b tap_c tap_d outp outn pg_output
 Xpadp outp loadp pad_load

@@ -4,47 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {pg_delay_stage: current-starved stage, rising edge starved} -160 -560 0 0 0.5 0.5 {}
-T {When in rises, upper shares its precharge with the source drain, then the starving current} -160 -510 0 0 0.25 0.25 {}
-T {empties upper and mid. The output trip is set by the mid-gated pull-down against the pull-up} -160 -485 0 0 0.25 0.25 {}
-T {that inb turns on, so an nfet threshold, not an hvt pfet, decides when out rises.} -160 -460 0 0 0.25 0.25 {}
-T {hvt, on while asleep; 1.5 um turns
-the 12 um pull-up off within a few
-hundred ps after the input falls} 160 -190 0 0 0.2 0.2 {}
-T {2 um: turns the pull-up on
-before mid moves} 160 290 0 0 0.2 0.2 {}
+T {pg_delay_stage: current-starved stage, rising edge starved} -160 -660 0 0 0.5 0.5 {}
+T {When in rises, upper shares its precharge with the source drain, then the starving current} -160 -610 0 0 0.25 0.25 {}
+T {empties upper and mid. A plain inverter restores mid. Its pull-up sits on vdd_sw, which the} -160 -585 0 0 0.25 0.25 {}
+T {header in pg_delay feeds only while bias_en is high, so a wide standard-Vt pull-up costs no standby.} -160 -560 0 0 0.25 0.25 {}
 T {resets mid within about 0.1 ns,
 so the line is ready 2 ns after
 fire falls} 820 -330 0 0 0.2 0.2 {}
-T {lvt, about 47 uA/um at code 0, so
-vcn leaves the feed room at ss_cold} 820 -170 0 0 0.2 0.2 {}
-T {6 um: the replica switch
-has the same current density} 820 70 0 0 0.2 0.2 {}
-T {64 reference fingers, 32 times
-the base segment: about 370 uA
+T {lvt, about 85 uA/um at code 0;
+its drain counts in the mid charge} 820 -170 0 0 0.2 0.2 {}
+T {6 um: small drop at code 0, and
+a light load on the stage before} 820 70 0 0 0.2 0.2 {}
+T {64 fingers of the 0.5/0.5 um
+reference unit: about 680 uA
 at code 0} 820 230 0 0 0.2 0.2 {}
 T {minimum: upper has ns to
 recharge between pulses} 1220 -330 0 0 0.2 0.2 {}
 T {about 2 fF of gate: with the
 cascode and switch it fills the
 source drain at switch closure} 1220 80 0 0 0.2 0.2 {}
-T {hvt, off while asleep; 12 um
-charges about 25 fF of load} 1440 -380 0 0 0.2 0.2 {}
-T {4 um against the 12 um pull-up:
-trip near 1.1 to 1.4 V of mid} 1540 290 0 0 0.2 0.2 {}
-N -160 -400 1660 -400 {lab=vdd}
+T {standard Vt, so the trip sits
+near mid-supply; 8 um drives the
+next stage and pg_edge} 1560 -200 0 0 0.2 0.2 {}
+T {1 um: resets out while mid
+is high and adds little to mid} 1560 290 0 0 0.2 0.2 {}
+N -160 -460 1660 -460 {lab=vdd}
+N 1380 -400 1660 -400 {lab=vdd_sw}
 N -160 400 1660 400 {lab=vss}
-N -160 0 60 0 {lab=in}
-N 60 -250 60 250 {lab=in}
-N 60 -250 80 -250 {lab=in}
-N 60 250 80 250 {lab=in}
-N 120 -400 120 -280 {lab=vdd}
-N 120 -220 120 220 {lab=inb}
-N 120 280 120 400 {lab=vss}
-N 120 0 200 0 {lab=inb}
-N 120 -250 150 -250 {lab=vdd}
-N 120 250 150 250 {lab=vss}
-N 720 -400 720 -330 {lab=vdd}
+N 720 -460 720 -330 {lab=vdd}
 N 720 -270 720 -180 {lab=mid}
 N 720 -120 720 70 {lab=upper}
 N 720 130 720 220 {lab=source}
@@ -59,7 +46,7 @@ N 720 100 750 100 {lab=vss}
 N 720 250 750 250 {lab=vss}
 N 720 -220 800 -220 {lab=mid}
 N 720 170 760 170 {lab=source}
-N 1120 -400 1120 -330 {lab=vdd}
+N 1120 -460 1120 -330 {lab=vdd}
 N 1120 -270 1120 -40 {lab=upper}
 N 720 -40 1120 -40 {lab=upper}
 N 1060 -300 1080 -300 {lab=in}
@@ -68,46 +55,23 @@ N 1120 -160 1160 -160 {lab=upper}
 N 1020 -40 1020 100 {lab=upper}
 N 1020 100 1080 100 {lab=upper}
 N 1120 70 1120 400 {lab=vss}
-N 1520 -400 1520 -280 {lab=vdd}
+N 1520 -400 1520 -280 {lab=vdd_sw}
 N 1520 -220 1520 220 {lab=out}
 N 1520 280 1520 400 {lab=vss}
 N 1520 0 1660 0 {lab=out}
-N 1440 -250 1480 -250 {lab=inb}
+N 1440 -250 1480 -250 {lab=mid}
 N 1440 250 1480 250 {lab=mid}
+N 1440 -250 1440 250 {lab=mid}
+N 1360 0 1440 0 {lab=mid}
 N 1520 -250 1550 -250 {lab=vdd}
 N 1520 250 1550 250 {lab=vss}
-C {iopin.sym} -160 -400 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -160 -460 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -160 -380 0 1 {name=p7 lab=vdd_sw}
 C {iopin.sym} -160 400 0 1 {name=p2 lab=vss}
 C {ipin.sym} -160 0 0 0 {name=p3 lab=in}
 C {ipin.sym} -160 -150 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -160 -100 0 0 {name=p5 lab=vcn}
 C {opin.sym} 1660 0 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -250 0 0 {name=Minput_p
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=Minput_n
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mreset
 W=1
 L=0.15
@@ -186,10 +150,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -250 0 0 {name=Mpull_up
-W=12
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=Mrestore_p
+W=8
 L=0.15
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,10 +161,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mpull_down
-W=4
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mrestore_n
+W=1
 L=0.15
 nf=1
 mult=1
@@ -212,9 +176,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 150 -250 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 150 250 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 0 0 1 {name=l3 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 640 -300 0 0 {name=l4 sig_type=std_logic lab=in}
 C {lab_pin.sym} 640 -150 0 0 {name=l5 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 640 100 0 0 {name=l6 sig_type=std_logic lab=in}
@@ -228,7 +189,7 @@ C {lab_pin.sym} 760 170 0 1 {name=l13 sig_type=std_logic lab=source}
 C {lab_pin.sym} 1060 -300 0 0 {name=l14 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1150 -300 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 -160 0 1 {name=l16 sig_type=std_logic lab=upper}
-C {lab_pin.sym} 1440 -250 0 0 {name=l17 sig_type=std_logic lab=inb}
-C {lab_pin.sym} 1440 250 0 0 {name=l18 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1380 -400 0 0 {name=l1 sig_type=std_logic lab=vdd_sw}
+C {lab_pin.sym} 1360 0 0 0 {name=l18 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1550 -250 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1550 250 0 1 {name=l20 sig_type=std_logic lab=vss}
