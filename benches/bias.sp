@@ -24,9 +24,9 @@ Cwvcn vcn 0 6f
 
 * Starving current probe: a copy of the stage stack with the switch on and its drain held at vdd/2.
 * Keep its sizes equal to those of pg_delay_stage, which it stands for.
-XMprobe_cascode probe vcn probe_upper 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMprobe_switch probe_upper vdd probe_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMprobe_source probe_source vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=64 ad=4.64 as=4.785 pd=50.56 ps=52.14
+XMprobe_cascode probe vcn probe_upper 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMprobe_switch probe_upper vdd probe_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMprobe_source probe_source vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=96 ad=6.96 as=7.105 pd=75.84 ps=77.42
 .ends wake
 
 Xcode0 vdd bias_en 0 fire ibias0 vbn0 vcn0 probe0 t1_0 t2_0 t3_0 wake

@@ -46,9 +46,10 @@ T {weight 0.25 of
 the sink} 2240 85 0 0 0.2 0.2 {}
 T {weight 0.5} 2540 -15 0 0 0.2 0.2 {}
 T {weight 1} 2840 -15 0 0 0.2 0.2 {}
-T {lvt, 0.42/0.15 um each, two in series:
-dense enough that vcn leaves the
-stage source margin at code 0} 3340 -450 0 0 0.2 0.2 {}
+T {lvt, 0.42/0.15 um each, three in series:
+dense enough that vcn opens the stage
+cascode near where the precharged
+upper node starts, even at ff_cold} 3340 -480 0 0 0.2 0.2 {}
 T {cut while asleep} 3240 -165 0 0 0.2 0.2 {}
 T {eight times the base:
 80 uA of saturation against
@@ -167,14 +168,17 @@ N 2740 -50 2780 -50 {lab=vbn}
 N 2740 200 2780 200 {lab=trim2}
 N 2820 -50 2850 -50 {lab=vss}
 N 2820 200 2850 200 {lab=vss}
-N 3220 -480 3280 -480 {lab=vcn}
-N 3140 -450 3180 -450 {lab=vcn}
-N 3140 -450 3140 -350 {lab=vcn}
-N 3140 -350 3180 -350 {lab=vcn}
-N 3220 -420 3220 -380 {lab=replica_middle}
-N 3220 -320 3220 -230 {lab=replica_cascode}
-N 3220 -450 3250 -450 {lab=vss}
-N 3220 -350 3250 -350 {lab=vss}
+N 3220 -510 3280 -510 {lab=vcn}
+N 3140 -480 3180 -480 {lab=vcn}
+N 3140 -480 3140 -300 {lab=vcn}
+N 3140 -390 3180 -390 {lab=vcn}
+N 3140 -300 3180 -300 {lab=vcn}
+N 3220 -450 3220 -420 {lab=replica_upper}
+N 3220 -360 3220 -330 {lab=replica_lower}
+N 3220 -270 3220 -230 {lab=replica_cascode}
+N 3220 -480 3250 -480 {lab=vss}
+N 3220 -390 3250 -390 {lab=vss}
+N 3220 -300 3250 -300 {lab=vss}
 N 3140 -200 3180 -200 {lab=bias_en}
 N 3220 -200 3250 -200 {lab=vss}
 N 3220 -170 3220 -80 {lab=replica}
@@ -593,7 +597,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -450 0 0 {name=Mreplica_cascode_top
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -480 0 0 {name=Mreplica_cascode_top
 W=0.42
 L=0.15
 nf=1
@@ -606,7 +610,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -350 0 0 {name=Mreplica_cascode_bottom
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -390 0 0 {name=Mreplica_cascode_middle
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -300 0 0 {name=Mreplica_cascode_bottom
 W=0.42
 L=0.15
 nf=1
@@ -824,10 +841,11 @@ C {lab_pin.sym} 2740 -50 0 0 {name=l47 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2740 200 0 0 {name=l48 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 2850 -50 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2850 200 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3280 -480 0 1 {name=l51 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3140 -450 0 0 {name=l52 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3250 -450 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3250 -350 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3280 -510 0 1 {name=l51 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3140 -480 0 0 {name=l52 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3250 -480 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3250 -390 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3250 -300 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3140 -200 0 0 {name=l55 sig_type=std_logic lab=bias_en}
 C {lab_pin.sym} 3250 -200 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4120 -120 0 1 {name=l57 sig_type=std_logic lab=replica}

@@ -73,7 +73,7 @@ C {ipin.sym} -160 -150 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -160 -100 0 0 {name=p5 lab=vcn}
 C {opin.sym} 1660 0 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mreset
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -86,9 +86,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -150 0 0 {name=Mcascode
-W=8
+W=16
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,9 +99,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=Mswitch
-W=6
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,9 +112,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=Msource
-W=32
+W=48
 L=0.5
-nf=64
+nf=96
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=Mprecharge
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -151,9 +151,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=Mrestore_p
-W=8
+W=16
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -164,7 +164,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mrestore_n
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
