@@ -12,7 +12,7 @@ T {reference with the same trim switches, so they carry a fixed share of the ben
 T {on while asleep} 140 -270 0 0 0.2 0.2 {}
 T {minimum, static signal} 140 330 0 0 0.2 0.2 {}
 T {metal jumper: ibias and vbn
-are one node} 460 -340 0 0 0.2 0.2 {}
+are one node} 460 -450 0 0 0.2 0.2 {}
 T {base: one 0.5/0.5 um unit,
 the finger of every copy} 440 -60 0 0 0.2 0.2 {}
 T {always on, at the source side
@@ -35,7 +35,7 @@ T {20 uA from the sink} 2240 -515 0 0 0.2 0.2 {}
 T {3 times the diode: 60 uA,
 to lift the vcn reservoir in
 time; 0.25 um long, so its leak
-stays in pA} 2540 -515 0 0 0.2 0.2 {}
+stays in pA} 2620 -520 0 0 0.2 0.2 {}
 T {cuts the sink
 while asleep} 2240 -215 0 0 0.2 0.2 {}
 T {twice the base:
@@ -63,7 +63,7 @@ T {weight 1} 4140 -15 0 0 0.2 0.2 {}
 T {about 0.2 pF of gate:
 holds vcn as cascodes switch} 4440 235 0 0 0.2 0.2 {}
 T {parks vcn on vbn
-while asleep} 4460 -140 0 0 0.2 0.2 {}
+while asleep} 4560 -130 0 0 0.2 0.2 {}
 N -200 -600 4700 -600 {lab=vdd}
 N -200 600 4700 600 {lab=vss}
 N 120 -600 120 -330 {lab=vdd}

@@ -8,26 +8,29 @@ T {pg_delay_stage: current-starved stage, rising edge starved} -160 -660 0 0 0.5
 T {When in rises, upper shares its precharge with the source drain, then the starving current} -160 -610 0 0 0.25 0.25 {}
 T {empties upper and mid. A plain inverter restores mid. Its pull-up sits on vdd_sw, which the} -160 -585 0 0 0.25 0.25 {}
 T {header in pg_delay feeds only while bias_en is high, so a wide standard-Vt pull-up costs no standby.} -160 -560 0 0 0.25 0.25 {}
-T {resets mid within about 0.1 ns,
-so the line is ready 2 ns after
-fire falls} 820 -330 0 0 0.2 0.2 {}
-T {lvt, about 85 uA/um at code 0;
+T {4 um: recharges mid, and upper
+through the cascode, in about
+0.2 ns at ss_cold, so the line is
+low again 1 ns after fire falls} 820 -340 0 0 0.2 0.2 {}
+T {lvt, about 62 uA/um at code 0;
 its drain counts in the mid charge} 820 -170 0 0 0.2 0.2 {}
-T {6 um: small drop at code 0, and
-a light load on the stage before} 820 70 0 0 0.2 0.2 {}
-T {64 fingers of the 0.5/0.5 um
-reference unit: about 680 uA
+T {8 um: a wider switch loads the
+stage before; drops about 60 mV
+at code 0, ss_cold} 820 60 0 0 0.2 0.2 {}
+T {96 fingers of the 0.5/0.5 um
+reference unit: about 1 mA
 at code 0} 820 230 0 0 0.2 0.2 {}
-T {minimum: upper has ns to
-recharge between pulses} 1220 -330 0 0 0.2 0.2 {}
+T {1 um: upper is back at vdd
+well inside 2 ns} 1220 -330 0 0 0.2 0.2 {}
 T {about 2 fF of gate: with the
 cascode and switch it fills the
 source drain at switch closure} 1220 80 0 0 0.2 0.2 {}
-T {standard Vt, so the trip sits
-near mid-supply; 8 um drives the
-next stage and pg_edge} 1560 -200 0 0 0.2 0.2 {}
-T {1 um: resets out while mid
-is high and adds little to mid} 1560 290 0 0 0.2 0.2 {}
+T {standard Vt, trip near mid-supply;
+16 um lifts out before mid reaches
+the bottom of its ramp at ss_cold} 1560 -200 0 0 0.2 0.2 {}
+T {2 um: overcomes the pull-up
+as mid resets, so out falls
+within about 0.1 ns} 1560 290 0 0 0.2 0.2 {}
 N -160 -460 1660 -460 {lab=vdd}
 N 1380 -400 1660 -400 {lab=vdd_sw}
 N -160 400 1660 400 {lab=vss}
