@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification, its locked limits and the plan. A second reading of the plan
-added case S1. Each row gives the failing case, its severity, the fix that the
-design carries and the test or run that covers it. A row whose covering run is
-not built yet says so, and stands in ``signoff/pending``.
+specification, its locked limits and the plan (rows R1 to R6). A second
+reading of the plan added case S1. A review of the first circuit and of the
+revised delay line added rows D1 to D6. Each row gives the failing case, its
+severity, the fix that the design carries and the test or run that covers it.
+A row whose covering run is not built yet says so, and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +89,65 @@ not built yet says so, and stands in ``signoff/pending``.
      - The event bench sends exactly this sequence, and ``event.good_events``
        counts the first pulse only if it is positive. At tt it gives
        ``good_events = 2`` and ``ignored_requests = 1``.
+   * - D1
+     - The event bench requested just after a rising clock edge, where the
+       opening runt of the clock gate reaches the synchronizer, so the wake
+       time at the slow request phase was never measured.
+     - major
+     - The event bench places its first accepted request at the slowest
+       phase, found by a sweep of the request time over one clock period at
+       ss_cold (``make phase``). The margin against the 20 ns limit was
+       large enough that the sequence was not shortened.
+     - ``event.wake_ns`` at every corner at that phase, and the phase sweep
+       recorded in ``doc/crossings.md``. @@D1@@
+   * - D2
+     - Charge shared from the idle stack nodes into mid at switch closure
+       replaced the starved ramp, so the trim moved the stage delay by only
+       17%.
+     - blocker
+     - The switch sits between the cascode and the source device, a precharge
+       pfet holds the node above the switch at its working voltage, and mid
+       carries added capacitance so that the shared charge is a small part of
+       what mid loses to the trip point.
+     - ``delay.shared_pct_code0`` and ``_code7``, ``delay.stage_ps_code0``
+       and ``_code7`` and ``delay.starved_share_pct_code0`` and ``_code7``.
+       @@D2@@
+   * - D3
+     - A current-density rule of 20 uA/um on the switch and cascode made their
+       drain and gate capacitance larger than the ramp budget allows.
+     - major
+     - The cascode runs at a higher density with its drain counted in the mid
+       capacitance, and the switch is sized for a small triode drop at
+       ss_cold, with its gate counted as load on the stage before.
+     - ``bias.source_headroom_mv_code0``, ``bias.cascode_headroom_mv_code0``
+       and ``bias.switch_drop_mv_code0`` at ss_cold, and the delay bench's
+       stage delays. @@D3@@
+   * - D4
+     - The starved ramp does not compensate the gate delays over supply, so
+       the corner spread follows the unstarved part of the stage.
+     - major
+     - The claim was removed from the plan. The restoring stage is a plain
+       CMOS inverter, so the unstarved part is a few picoseconds at tt and
+       the ramp dominates at every code in use.
+     - The delay bench at every corner at codes 0 and 7, and the pulse
+       bench's chosen codes at every corner. @@D4@@
+   * - D5
+     - A cascode bias kept alive while asleep has no supply that fits the
+       standby budget.
+     - major
+     - The replica cascode and its feed are powered down with bias_en, and
+       wake within the 6 ns budget.
+     - ``bias.starve_settle_ns_code0`` and ``_code7`` at every corner, and
+       ``event.standby_ua`` at ff_hot. @@D5@@
+   * - D6
+     - A stack node that floats or creeps while asleep makes the first pulse
+       after a long sleep differ from one soon after another, so the trim
+       search, which starts from an operating point, picks a code for the
+       wrong state.
+     - major
+     - Every internal node of the stack has a defined idle voltage from a
+       device that the stage input drives.
+     - ``event.lobe_first_ps``, ``event.lobe_second_ps`` and
+       ``event.lobe_shift_pct`` (also ``psd_first_ghz``, ``psd_second_ghz``
+       and ``psd_shift_pct``) at every corner, and
+       ``delay.sleep_shift_pct``. @@D6@@

@@ -8,7 +8,7 @@ T {pg_bias: trimmed reference and replica cascode bias with power-down} -200 -86
 T {The bench current sinks through the base unit and the trim segments that trim[2:0] switch in, asleep or awake, so vbn} -200 -810 0 0 0.25 0.25 {}
 T {is always biased. Each segment adds a quarter, a half or a whole base to the reference, so every code step moves 1/I of} -200 -785 0 0 0.25 0.25 {}
 T {the stages alike. Every branch fed from vdd stops with bias_en. The feed sink and the replica source are copies of the} -200 -760 0 0 0.25 0.25 {}
-T {reference with the same trim switches, so they carry a fixed share of the bench current at every code. Asleep, vcn rests on vbn.} -200 -735 0 0 0.25 0.25 {}
+T {reference with the same trim switches, so they carry a fixed share of the bench current at every code. Asleep, vcn rests on ground.} -200 -735 0 0 0.25 0.25 {}
 T {on while asleep} 140 -270 0 0 0.2 0.2 {}
 T {minimum, static signal} 140 330 0 0 0.2 0.2 {}
 T {metal jumper: ibias and vbn
@@ -33,8 +33,8 @@ T {hvt; holds the feed
 off while asleep} 1940 -515 0 0 0.2 0.2 {}
 T {20 uA from the sink} 2240 -515 0 0 0.2 0.2 {}
 T {3 times the diode: 60 uA,
-to lift the vcn reservoir in
-time; 0.25 um long, so its leak
+matched to the replica;
+0.25 um long, so its leak
 stays in pA} 2620 -520 0 0 0.2 0.2 {}
 T {cuts the sink
 while asleep} 2240 -215 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ T {weight 0.5} 3840 -15 0 0 0.2 0.2 {}
 T {weight 1} 4140 -15 0 0 0.2 0.2 {}
 T {about 0.2 pF of gate:
 holds vcn as cascodes switch} 4440 235 0 0 0.2 0.2 {}
-T {parks vcn on vbn
+T {parks vcn on ground
 while asleep} 4560 -130 0 0 0.2 0.2 {}
 N -200 -600 4700 -600 {lab=vdd}
 N -200 600 4700 600 {lab=vss}
@@ -216,7 +216,7 @@ N 4420 200 4450 200 {lab=vss}
 N 4340 -100 4380 -100 {lab=enable_b}
 N 4420 -100 4450 -100 {lab=vss}
 N 4420 -130 4420 -160 {lab=vcn}
-N 4420 -70 4420 -40 {lab=vbn}
+N 4420 -70 4420 -40 {lab=vss}
 N 4600 -300 4700 -300 {lab=vcn}
 N 4600 -200 4700 -200 {lab=vbn}
 C {iopin.sym} -200 -600 0 1 {name=p1 lab=vdd}
@@ -870,6 +870,6 @@ C {lab_pin.sym} 4450 200 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4340 -100 0 0 {name=l75 sig_type=std_logic lab=enable_b}
 C {lab_pin.sym} 4450 -100 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 -160 0 1 {name=l77 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 4420 -40 0 1 {name=l78 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 4420 -40 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4600 -300 0 0 {name=l79 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 4600 -200 0 0 {name=l80 sig_type=std_logic lab=vbn}

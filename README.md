@@ -61,15 +61,19 @@ The bias and asleep benches feed no row of the specification, so `signoff run` s
 ## Using it
 
 ```
-make demo     # one event at typical, and a plot in build/demo/event.png
-make check    # build, unit tests and the whole sign-off
+make demo       # one event at typical, and a plot in build/demo/event.png
+make check      # build, unit tests and both sign-off configurations
+make layout     # draw pg_output in Magic (build/layout/pg_output.mag)
+make picture    # render the drawn pg_output to doc/pg_output_layout_magic_klayout.png
+make phase      # sweep the request phase over one clock period at ss_cold
+make crossings  # each block's shortest bench at the crossing corners
 ```
 
-`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd and converts the gate netlist to SPICE with `python3 -m squelchtap.netlist`.
+`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd, converts the gate netlist to SPICE with `python3 -m squelchtap.netlist` and draws pg_output in Magic. The Python parts need numpy, scipy, matplotlib and pytest. `make phase` and `make crossings` run outside CI, and their results are kept in `doc/crossings.md`.
 
 ## Sign-off
 
-The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` runs `signoff run signoff/squelchtap.toml`, which simulates every bench at every corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason and measured figure.
+The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` runs `signoff run signoff/pg_output.toml`, which checks the drawn output stage (DRC, LVS, extraction and its output bench), and then `signoff run signoff/squelchtap.toml`, which simulates every bench of the whole circuit at every corner of the locked limits and holds each figure to the specification. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason and measured figure, and is still run and printed.
 
 ## Layout of the repository
 
@@ -77,9 +81,10 @@ The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` ru
 |---|---|
 | xschem/ | leaf schematics and symbols (pg_bias, pg_delay_stage, pg_edge, pg_driver, pg_bridge), edited in xschem |
 | spice/ | hand-written levels: pg_delay, pg_output, pg_core, squelchtap |
+| layout/ | the Magic Tcl script that draws pg_output, and its picture renderer |
 | rtl/, flow/ | the sequencer and its Yosys script |
-| benches/ | the bias deck, the pad and load model, bench scripts |
-| squelchtap/ | measurements, trim search, bench runner and netlist converter (Python, numpy and scipy) |
-| tests/ | pytest tests; tests/cases/ holds the project's own inputs |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design failures |
+| benches/ | decks (bias, delay, edge, output), the pad and load model, command benches and the crossing corners |
+| squelchtap/ | measurements, trim search, bench runner, plots and netlist converter (Python) |
+| tests/ | pytest tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
+| signoff/ | both configurations, the copies of the locked limits and the pending list |
+| doc/ | design review, design failures, crossings, plots |

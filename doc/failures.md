@@ -73,3 +73,23 @@ With weak reset devices in the delay stage, t2 and t3 were still high 2 ns after
 ## Pulse after a long sleep faster at code 7
 
 At code 7 the first pulse after a long sleep ran about 8% faster than one 20 ns after the last (delay bench, tt). At wake the drains of the replica and sink copies rise and lift vbn by about 6 mV, which recovers with a time constant of about 8 ns, and at code 7 the source ran in weak inversion, where 3 mV is worth about 7% of current. Parking vcn on ground and removing the vbn reservoir did not help.
+
+## Trim segments by length not monotonic
+
+The second reworked bias first made its trim segments longer instead of narrower (L of 2.0 um and 1.0 um against a 0.5/0.5 base). A long device carries more current than W/L predicts, so code 3 ran slower than code 4 (a reference-to-segment current ratio of 2.11 against 2.01 in a hand-run DC deck at tt). The segments are now series stacks of the 0.5/0.5 unit (four, two and one in series for the weights 0.25, 0.5 and 1), which gives ratios of 1, 1.23, 1.47, 1.69 and 2.01 for codes 0 to 4 in the same deck.
+
+## Plain restoring inverter left most of the stage unstarved
+
+With the ratioed restoring stage replaced by a plain CMOS inverter, the stage delay at tt was 75.6 ps at code 0 and 116.9 ps at code 7 (delay bench, schematic), with about 50 ps unstarved. The inverter output crossed half supply only once mid had fallen to 0.25 V at tt and 0.11 V at ss_cold, and about 21 ps passed before mid moved at all, because the precharged node above the switch must first drain below vcn minus a threshold. A 16 um pull-up and a 12 um switch raised the code 7 to code 0 ratio to 1.81, and a low-Vt pull-up did worse (1.56). The restoring delay follows the slope of the mid ramp, so it scales roughly as the inverse square root of the current, and the start delay does not scale at all. The ratio stays below the budget of 2 (see the open items).
+
+## Slow high codes at ff_cold
+
+At ff_cold the stage took 215.5 ps at code 7 (delay bench, schematic) because vcn was only 1.19 V there, so the node above the switch swung about 1.3 V before the cascode opened. A third low-Vt cascode in the replica lifted vcn to 1.31 V, and code 7 came to 159.5 ps.
+
+## Delay line reset too slowly for the pulse bench
+
+After the restoring stage was strengthened, the negative pulse of the pulse bench had the wrong sign at every corner except ff_cold. At ss_cold t3 fell 1.64 ns after fire, while the bench raises arm for the second polarity 1 ns after fire falls. A 4 um reset pfet, a 1 um precharge pfet and a 2 um restoring nfet now bring t3 low in 0.9 to 1.0 ns at ss_cold. The sequencer itself leaves a whole clock period, so only the bench saw this.
+
+## Slow corners choose the fastest code
+
+In the second reworked line the trim moves the stage delay by only 1.43 times from code 0 to code 7 at ss_cold and 1.24 times at ss_hot (delay bench, schematic), so both slow corners choose code 0, with the PSD peak still in band (3.94 and 3.88 GHz, pulse bench). At code 0 the source and cascode have negative headroom at those corners and 73 to 82 ps of the stage is unstarved.
