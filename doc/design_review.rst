@@ -26,9 +26,10 @@ A row whose covering run is not built yet says so, and stands in
        conducts only while bias_en is high. Every other pfet that is off while
        asleep is pfet_01v8_hvt.
      - ``event.standby_ua`` at ff_hot, from a transient with the clock
-       running (0.082 uA), and the asleep bench, which gives the supply
-       current of each block asleep at ff_hot (24 nA in all). Both are listed
-       in the README.
+       running (0.220 uA, sign-off run), and the asleep bench, which gives
+       the supply current of each block asleep at ff_hot (87.6 nA in all, of
+       which 55.8 nA in the extracted pg_output). Both are listed in the
+       README.
    * - R2
      - A request just after a clock edge, whose runt the synchronizer misses,
        reaches its first lobe about 21.8 ns after req at ss_cold when bias_en
@@ -36,21 +37,23 @@ A row whose covering run is not built yet says so, and stands in
      - major
      - bias_en and busy follow the captured request at once, arm rises at
        edge 2 and fire at edge 3. wake_ns is timed from req.
-     - ``event.wake_ns`` with the request 0.1 ns after a clock rising edge.
-       The sweep of the request phase over one clock period in the sequencer
-       testbench is not built yet.
+     - ``event.wake_ns`` with the request at the slowest phase, 0.8 ns after
+       a clock rising edge, found by the phase bench at ss_cold (see D1):
+       17.14 ns at ss_cold. The sweep of the request phase over one clock
+       period in the sequencer testbench is not built yet.
    * - R3
      - A reference grounded while asleep recharges 0.25 pF of pin from 10 uA
        and wakes in about 21 ns at ss_cold, so the first pulse is too slow.
      - major
      - The reference diode, its trim segments and vbn stay biased by the bench
-       current while asleep. Power-down grounds only vcn.
+       current while asleep. Power-down grounds only vcn and cuts the
+       replica and its feed.
      - ``bias.vcn_settle_ns_code0``, ``bias.vcn_settle_ns_code7`` and
        ``bias.starve_settle_ns_code0`` and ``_code7`` (0.25 pF on the ibias
-       source), and ``event.wake_ns`` with the same pin load. vcn settles in
-       3.6 ns at tt, 4.9 ns at ss_cold and 3.0 ns at ff_hot. The starving
-       current settles in 6.3 ns at ss_cold at code 0, past 6 ns, while the
-       first pulse still comes 12 ns after power-down release.
+       source), and ``event.wake_ns`` with the same pin load. The starving
+       current settles in 8.4 ns at tt and 9.3 ns at ss_cold at code 0, past
+       the 6 ns budget (bias bench, schematic), while the first pulse still
+       comes at least 12.2 ns after the request (phase sweep, ss_cold).
    * - R4
      - Requests 3 ns apart with opposite polarity: the second one overwrites
        the captured pol, so the one pulse fired has the wrong polarity.
@@ -68,17 +71,20 @@ A row whose covering run is not built yet says so, and stands in
      - t1, t2 and t3 enter pg_edge through equal buffers with equal fan-out,
        and stage 3 drives a dummy stage, so each stage sees the same load.
      - ``pulse.lobe1_ps``, ``pulse.lobe2_ps`` and ``pulse.lobe_skew_pct`` at
-       every corner. At tt the lobes are 101 ps and 103 ps. The pg_delay
-       block bench is not built yet.
+       every corner, and the delay bench's tap spacings with pg_edge and
+       pg_output as load. At tt the lobes are 101.8 ps and 106.9 ps (pulse
+       bench), and the spacings t2 - t1 and t3 - t2 are 76.0 ps and 80.3 ps
+       at code 0 (delay bench).
    * - R6
      - With equal gate depth the pull-up and pull-down of a leg overlap for
        about 15 ps at the hand-over, which contradicts break-before-make.
      - minor
      - An overlap of at most 20 ps on each leg is allowed and measured.
      - ``pulse.leg_overlap_ps`` and ``pulse.leg_overlap_all_codes_ps`` from
-       the tap gate waveforms at every corner. At tt both are 0 ps, because
-       the NOR2 that turns a pull-down on, with its hvt pull-ups in series,
-       switches later than the NAND2 that turns the pull-up off.
+       the tap gate waveforms at every corner, and ``edge.leg_overlap_ps``,
+       held by the project's own row ``leg_overlap`` (within 20 ps either
+       way). The edge bench gives -2.3 to 0.6 ps over the five corners
+       (sign-off run), and the pulse bench at most 1.8 ps over all codes.
    * - S1
      - While asleep, req rises with pol = 0, falls 1 ns later and rises again
        at 3 ns with pol = 1. The second edge must be ignored, but a pol
@@ -99,7 +105,14 @@ A row whose covering run is not built yet says so, and stands in
        ss_cold (``make phase``). The margin against the 20 ns limit was
        large enough that the sequence was not shortened.
      - ``event.wake_ns`` at every corner at that phase, and the phase sweep
-       recorded in ``doc/crossings.md``. @@D1@@
+       recorded in ``doc/crossings.md``. The sweep at ss_cold gives 13.2 to 14.3 ns
+       from req to the first lobe peak for requests up to 0.78 ns after a
+       clock rising edge, whose opening runt the synchronizer takes, and
+       17.14 ns at 0.8 ns, where the first capture is missed, so the event
+       bench requests at 0.8 ns. ``event.wake_ns`` there is 12.40 ns at tt,
+       17.14 ns at ss_cold, 12.92 ns at ss_hot, 12.20 ns at ff_cold and
+       12.24 ns at ff_hot (sign-off run). The sweep over one clock period in
+       the sequencer testbench is not built yet.
    * - D2
      - Charge shared from the idle stack nodes into mid at switch closure
        replaced the starved ramp, so the trim moved the stage delay by only
@@ -111,7 +124,10 @@ A row whose covering run is not built yet says so, and stands in
        what mid loses to the trip point.
      - ``delay.shared_pct_code0`` and ``_code7``, ``delay.stage_ps_code0``
        and ``_code7`` and ``delay.starved_share_pct_code0`` and ``_code7``.
-       @@D2@@
+       The shared charge is 0 to 5.3% of the charge that
+       mid loses to the trip point at code 0 and 0 to 14.6% at code 7 over
+       the five corners (delay bench, schematic core). The starved ramp is
+       still only 19 to 52% of the stage at code 0 (see D4).
    * - D3
      - A current-density rule of 20 uA/um on the switch and cascode made their
        drain and gate capacitance larger than the ramp budget allows.
@@ -121,7 +137,10 @@ A row whose covering run is not built yet says so, and stands in
        ss_cold, with its gate counted as load on the stage before.
      - ``bias.source_headroom_mv_code0``, ``bias.cascode_headroom_mv_code0``
        and ``bias.switch_drop_mv_code0`` at ss_cold, and the delay bench's
-       stage delays. @@D3@@
+       stage delays. At ss_cold the switch drops 62 mV at code 0, about
+       twice its budget, and the source and cascode have negative headroom
+       at code 0 (-73 mV and -144 mV) at the end of the ramp. Both stand in
+       ``signoff/pending`` as budgets still missed.
    * - D4
      - The starved ramp does not compensate the gate delays over supply, so
        the corner spread follows the unstarved part of the stage.
@@ -130,7 +149,13 @@ A row whose covering run is not built yet says so, and stands in
        CMOS inverter, so the unstarved part is a few picoseconds at tt and
        the ramp dominates at every code in use.
      - The delay bench at every corner at codes 0 and 7, and the pulse
-       bench's chosen codes at every corner. @@D4@@
+       bench's chosen codes at every corner. The stage delay at codes 0 and 7 is 78 and 118 ps
+       at tt, 104 and 149 ps at ss_cold, 101 and 125 ps at ss_hot, 79 and
+       158 ps at ff_cold and 66 and 105 ps at ff_hot (delay bench). The
+       spread at code 0 is 1.58, over the 1.5 budget, and the starved share
+       at tt is 31% at code 0, under the 75% budget; both stand in
+       ``signoff/pending``. The pulse bench still finds a code at every
+       corner whose PSD peaks of both polarities lie in 3.69 to 4.30 GHz.
    * - D5
      - A cascode bias kept alive while asleep has no supply that fits the
        standby budget.
@@ -138,7 +163,12 @@ A row whose covering run is not built yet says so, and stands in
      - The replica cascode and its feed are powered down with bias_en, and
        wake within the 6 ns budget.
      - ``bias.starve_settle_ns_code0`` and ``_code7`` at every corner, and
-       ``event.standby_ua`` at ff_hot. @@D5@@
+       ``event.standby_ua`` at ff_hot. The starving current settles to 2% in 7.2 to
+       9.3 ns at code 0 and 4.5 to 5.8 ns at code 7, over the 6 ns budget at
+       code 0, because vcn now rests on ground while asleep (see D6); this
+       stands in ``signoff/pending``. Fire comes at least 12.2 ns after the
+       request at ss_cold (phase sweep). ``event.standby_ua`` at ff_hot is
+       0.220 uA.
    * - D6
      - A stack node that floats or creeps while asleep makes the first pulse
        after a long sleep differ from one soon after another, so the trim
@@ -150,4 +180,10 @@ A row whose covering run is not built yet says so, and stands in
      - ``event.lobe_first_ps``, ``event.lobe_second_ps`` and
        ``event.lobe_shift_pct`` (also ``psd_first_ghz``, ``psd_second_ghz``
        and ``psd_shift_pct``) at every corner, and
-       ``delay.sleep_shift_pct``. @@D6@@
+       ``delay.sleep_shift_pct``. The stack nodes were given idle voltages, and the
+       delay bench's shift after a 10 us sleep is within 3.7% at every
+       corner. The event bench still showed the second event 17% faster at
+       ff_hot, because parking vcn on vbn dumped the vcn reservoir into vbn
+       at sleep; vcn now rests on ground. The lobe shift is 0.07 to 0.45%
+       over the five corners (sign-off run), held by the project's own row
+       ``sleep_lobe_shift`` (within 5%).

@@ -14,49 +14,60 @@ squelchtap-pulser is an impulse-radio UWB pulse generator for SKY130. It drives 
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (xschem leaves with junction areas and estimated wire loads, the synthesized sequencer converted to SPICE). Nothing is drawn or extracted yet. Each row names the run that made it; `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats it.
+The figures below come from the sign-off run `signoff run signoff/squelchtap.toml` on this design, and the run that made each one is named beside it. In every whole-circuit bench pg_output is the netlist extracted from its drawn layout (Magic, with coupling capacitance), while pg_bias, pg_delay_stage and pg_edge are schematic netlists (xschem leaves with junction areas and estimated wire loads) and the sequencer is the synthesized gate netlist converted to SPICE. The core apart from pg_output is not drawn yet. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
 
 | Figure | Value | Run |
 |---|---|---|
-| Differential output, worse polarity | 563 mVpp | pulse, tt, schematic |
-| PSD peak at the chosen code, worse polarity | 3.56 GHz | pulse, tt, schematic |
-| Bandwidth at -10 dB | 6.3 GHz | pulse, tt, schematic |
-| Trim code chosen | 0 | pulse, tt, schematic |
-| Lobe widths (tap spacing) | 101 ps and 103 ps | pulse, tt, schematic |
-| Polarity mismatch of the peaks | 0.7 % | pulse, tt, schematic |
-| Overlap of pull-up and pull-down on a leg, all codes | 0 ps | pulse, tt, schematic |
-| Differential output under mismatch, 10 samples | 558 to 567 mVpp | pulse, tt mismatch, schematic |
-| PSD peak under mismatch, 10 samples | 3.44 to 3.67 GHz | pulse, tt mismatch, schematic |
-| Polarity mismatch under mismatch, 10 samples | at most 1.8 % | pulse, tt mismatch, schematic |
-| Valid events, one of each polarity, whole circuit with the sequencer | 2 of 2 | event, tt, schematic |
-| Requests during busy correctly ignored | 1 of 1 | event, tt, schematic |
-| Wake time from req to the first lobe peak | 12.98 ns | event, tt, schematic |
-| Spurious output, share of the main peak | 0.003 % | event, tt, schematic |
-| Charge of one event | 8.8 pC | event, tt, schematic |
-| Average current at 100 k pulses/s | 0.89 uA | event, tt, schematic |
-| Standby current | 0.003 uA | event, tt, schematic |
-| Valid events and standby current | 2 of 2, 0.082 uA | event, ff_hot, schematic |
-| vcn settling after power-down release (codes 0 and 7) | 3.6 ns | bias, tt, schematic |
-| Starving current settling, code 0 and code 7 | 4.0 ns and 1.9 ns | bias, tt, schematic |
-| Starving current settling, code 0 and code 7 | 6.3 ns and 5.4 ns | bias, ss_cold, schematic |
-| Supply current asleep, all blocks | 1.4 nA | asleep, tt, schematic |
-| Supply current asleep: pg_bias, pg_delay, pg_edge, pg_output, sequencer | 0.04, 1.7, 5.1, 4.1 and 13.4 nA (24.3 nA in all) | asleep, ff_hot, schematic |
+| Differential output, worse polarity | 601.7 mVpp | pulse, tt |
+| PSD peak at the chosen code, positive and negative pulse | 3.77 and 3.99 GHz | pulse, tt |
+| Bandwidth at -10 dB | 6.55 GHz | pulse, tt |
+| Trim code chosen | 4 | pulse, tt |
+| Lobe widths (tap spacing) | 101.8 ps and 106.9 ps | pulse, tt |
+| Polarity mismatch of the peaks | 1.2 % | pulse, tt |
+| Differential output under mismatch, 10 samples | 598 to 607 mVpp | pulse, tt mismatch |
+| PSD peak under mismatch, 10 samples | 3.74 to 4.23 GHz | pulse, tt mismatch |
+| Polarity mismatch under mismatch, 10 samples | at most 1.5 % | pulse, tt mismatch |
+| Valid events, one of each polarity, whole circuit with the sequencer | 2 of 2 | event, tt |
+| Requests during busy correctly ignored | 1 of 1 | event, tt |
+| Wake time from req to the first lobe peak, request at the slowest phase | 12.4 ns | event, tt |
+| Lobe width of the second event against the first | +0.3 % | event, tt |
+| Spurious output, share of the main peak | 0.002 % | event, tt |
+| Charge of one event | 12.8 pC | event, tt |
+| Average current at 100 k pulses/s | 1.29 uA | event, tt |
+| Standby current | 0.005 uA | event, tt |
+| Drawn pg_output: DRC errors, LVS, area | 0, match, 7634 um2 | `signoff run signoff/pg_output.toml` |
 
-![Differential output and its spectrum at code 0, both polarities (pulse bench, tt, schematic)](doc/pulse_tt.png)
+![Differential output and its spectrum at the chosen code, both polarities (pulse bench, tt, extracted pg_output)](doc/pulse_tt.png)
 
-![Two events of the whole circuit with the sequencer: request, busy, differential output and supply current (event bench, tt, schematic)](doc/event_tt.png)
+![Two events of the whole circuit with the sequencer: request, busy, differential output and supply current (event bench, tt, extracted pg_output)](doc/event_tt.png)
 
-The whole sign-off (`make check`) gives these figures at every corner, each on the schematic:
+![The drawn pg_output (Magic layout, rendered with KLayout)](doc/pg_output_layout_magic_klayout.png)
 
-| Corner | Trim code | Output | PSD peak | Valid events | Wake | Standby |
-|---|---|---|---|---|---|---|
-| tt | 0 | 563 mVpp | 3.56 GHz | 2 | 12.98 ns | 0.003 uA |
-| ss_cold | 0 | 340 mVpp | 1.83 GHz | 0 | none | 0.003 uA |
-| ss_hot | 0 | 377 mVpp | 2.36 GHz | 0 | none | 0.007 uA |
-| ff_cold | 7 | 764 mVpp | 4.07 GHz | 2 | 12.77 ns | 0.003 uA |
-| ff_hot | 7 | 729 mVpp | 4.40 GHz | 2 | 12.8 ns | 0.082 uA |
+The sign-off gives these figures at every corner (pulse and event benches). PSD peaks are given for the positive and the negative pulse at the chosen code, and the event bench times its first request at the slowest request phase, 0.8 ns after a clock rising edge (see `doc/crossings.md`).
 
-The bias and asleep benches feed no row of the specification, so `signoff run` skips them; `signoff sim` runs them. Only tt, ff_hot (event, asleep, bias) and ss_cold (bias) were run one bench at a time while designing. What the slow corners miss stands in `signoff/pending`. At ss_cold and ss_hot the delay line runs 1.5 to 2 times slower than at tt, so the PSD peak falls below the band there (see `doc/failures.md`).
+| Corner | Trim code | Output | PSD peak | Valid events | Wake | Average current | Standby |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 601.7 mVpp | 3.77 / 3.99 GHz | 2 | 12.40 ns | 1.29 uA | 0.005 uA |
+| ss_cold | 0 | 365.6 mVpp | 3.94 / 4.03 GHz | 2 | 17.14 ns | 1.00 uA | 0.003 uA |
+| ss_hot | 0 | 419.0 mVpp | 3.88 / 3.96 GHz | 2 | 12.92 ns | 1.18 uA | 0.016 uA |
+| ff_cold | 2 | 829.4 mVpp | 3.82 / 4.30 GHz | 2 | 12.20 ns | 1.37 uA | 0.004 uA |
+| ff_hot | 6 | 816.0 mVpp | 3.69 / 4.18 GHz | 2 | 12.24 ns | 1.89 uA | 0.220 uA |
+
+The block benches, run with `signoff sim signoff/squelchtap.toml delay bias asleep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on the same design, give the stage delay of the trimmed line loaded by pg_edge and the extracted pg_output, the settling of the starving current after bias_en rises (0.25 pF on the ibias pin) and the supply current of every block asleep:
+
+| Corner | Stage delay, code 0 / 7 | Code 7 over code 0 | Starving current settled to 2%, code 0 / 7 | Supply current asleep, all blocks |
+|---|---|---|---|---|
+| tt | 78.1 / 118.5 ps | 1.52 | 8.4 / 5.2 ns | 1.9 nA |
+| ss_cold | 104.0 / 148.5 ps | 1.43 | 9.3 / 5.8 ns | 0.2 nA |
+| ss_hot | 100.9 / 125.4 ps | 1.24 | 7.9 / 5.0 ns | 7.6 nA |
+| ff_cold | 79.1 / 157.8 ps | 2.00 | 7.2 / 4.7 ns | 1.3 nA |
+| ff_hot | 65.7 / 105.0 ps | 1.60 | 7.4 / 4.5 ns | 87.6 nA |
+
+At ff_hot the asleep current splits into 0.16 nA in pg_bias, 7.1 nA in pg_delay, 11.1 nA in pg_edge, 55.8 nA in the extracted pg_output and 13.4 nA in the sequencer. The trim range, the corner spread and the bias settling miss budgets of the plan, which stand in `signoff/pending` (see `doc/failures.md`); the PSD peak is in band at every corner all the same.
+
+The drawn pg_output (`signoff run signoff/pg_output.toml`) passes DRC and LVS with 7634 um2 of area, and its output bench on the extraction gives 602 mVpp at tt, 364 mVpp at ss_cold, 424 mVpp at ss_hot, 842 mVpp at ff_cold and 827 mVpp at ff_hot. The extraction holds 98.6 fF between each leg and its pad-side coupling node beside the MIM capacitor itself, which may count the MIM fringe twice; this was not checked against another extractor. The crossings of supply, temperature and parasitics and the request-phase sweep are in `doc/crossings.md`.
+
+The bias, delay, asleep and phase benches feed no row of the specification, so `signoff run` does not run them; `signoff sim` does. The real-number model, the sequencer's own benches and its routed flow are not built yet, and they stand in `signoff/pending` with the design budgets of the delay line that are still missed.
 
 ## Using it
 

@@ -93,3 +93,11 @@ After the restoring stage was strengthened, the negative pulse of the pulse benc
 ## Slow corners choose the fastest code
 
 In the second reworked line the trim moves the stage delay by only 1.43 times from code 0 to code 7 at ss_cold and 1.24 times at ss_hot (delay bench, schematic), so both slow corners choose code 0, with the PSD peak still in band (3.94 and 3.88 GHz, pulse bench). At code 0 the source and cascode have negative headroom at those corners and 73 to 82 ps of the stage is unstarved.
+
+## Second event faster than the first
+
+With the second reworked line the second event of the event bench, 40 ns after the first one's sleep, had lobes 8.9% shorter than the first at tt and 17.2% shorter at ff_hot (PSD peak 3.63 GHz against 4.39 GHz there; event bench, extracted pg_output). At fire vbn was 23 mV higher in the second event at ff_hot. At sleep the hold device parked vcn on vbn and so dumped the charge of the 0.2 pF vcn reservoir, by then near 1.4 V, into vbn, which the 10 uA reference drains only over tens of nanoseconds. vcn is now parked on ground. The lobes of the two events then differ by 0.3% at tt and 0.4% at ff_hot, and the wake time is unchanged (12.4 ns at tt, event bench). The cost is a slower bias wake, since vcn now starts from ground: the starving current reaches 2% of its final value 7.2 to 9.3 ns after bias_en at code 0, against 3.8 to 5.4 ns before and the 6 ns budget (bias bench, every corner, schematic). Doubling the feed pfet to 12 um brought the settling to 3.8 to 4.7 ns, but the feed then outran the replica and pinned vcn at 1.84 V at ff_hot, the fault of the first bias, so it was put back. Fire comes at least 11 ns after bias_en at every request phase, so the first lobe does not see the unsettled current.
+
+## Trim range and corner spread still short after three attempts
+
+Three designs of the delay stage were tried against the plan's budgets of at least 2 for code 7 over code 0 at tt and at most 1.5 for the corner spread at one code (delay bench, schematic core). The first rework, with a ratioed restoring stage and a trim over 8.5 times in current, reached 2.37 at tt but spread 4.4 at code 7 (ff_cold 455 ps against ss_hot 104 ps). The second, with a plain restoring inverter, gave 1.55 at tt (75.6 and 116.9 ps) and, with a 16 um pull-up and a 12 um switch, 1.81. The third, with the stronger reset that the pulse bench needs, gives 1.52 at tt and a spread of 1.58 at code 0 (ss_cold 104.0 ps over ff_hot 65.7 ps) and 1.50 at code 7. The unstarved part of the stage (54 ps at tt, 73 ps at ss_cold) sets both, and the restoring delay follows the slope of the mid ramp, so it shrinks only as the inverse square root of the starving current. The best figures stand in `signoff/pending`. Every corner still has a code whose PSD peaks of both polarities lie in band (3.69 to 4.30 GHz, pulse bench, sign-off run), although both slow corners sit at code 0 with no faster code left.

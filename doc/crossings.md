@@ -1,0 +1,77 @@
+# Crossings and request phase
+
+The locked corners pair slow transistors with the low supply and fast ones with the high supply. The specification's ranges also allow the crossings below, which run outside CI because they add no row of their own. They are defined in `benches/crossing_corners.toml`, and `make crossings` runs each block's shortest bench at every one of them. The low_rc and high_rc crossings swap the resistor and capacitor corners of ss_cold and ff_hot.
+
+| Crossing | Transistors | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_cold_1v98 | ss | 1.98 V | -40 C | high |
+| ff_hot_1v62 | ff | 1.62 V | 105 C | low |
+| tt_1v62 | tt | 1.62 V | 27 C | typical |
+| tt_1v98 | tt | 1.98 V | 27 C | typical |
+| tt_cold | tt | 1.8 V | -40 C | typical |
+| tt_hot | tt | 1.8 V | 105 C | typical |
+| ss_cold_low_rc | ss | 1.62 V | -40 C | low |
+| ff_hot_high_rc | ff | 1.98 V | 105 C | high |
+
+## Whole circuit and core blocks
+
+These figures come from `signoff sim benches/crossings.toml bias delay edge pulse event --corner CROSSINGS --samples 0`, the core part of `make crossings`, on the design as signed off. pg_output is its extracted netlist, and the rest of the core is schematic. Every row of the specification that these benches feed was met at every crossing, as were the project's own rows.
+
+| Crossing | Trim code | Output | PSD peak, positive / negative | Valid events | Wake | Average current | Standby |
+|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 4 | 658.9 mVpp | 3.74 / 4.00 GHz | 2 | 12.40 ns | 1.27 uA | 0.003 uA |
+| ff_hot_1v62 | 4 | 529.8 mVpp | 3.83 / 3.96 GHz | 2 | 12.55 ns | 1.46 uA | 0.163 uA |
+| tt_1v62 | 2 | 454.4 mVpp | 3.95 / 4.04 GHz | 2 | 12.68 ns | 1.13 uA | 0.004 uA |
+| tt_1v98 | 5 | 755.9 mVpp | 3.66 / 4.08 GHz | 2 | 12.24 ns | 1.45 uA | 0.007 uA |
+| tt_cold | 3 | 581.7 mVpp | 3.74 / 4.02 GHz | 2 | 12.42 ns | 1.16 uA | 0.003 uA |
+| tt_hot | 6 | 619.7 mVpp | 3.80 / 3.94 GHz | 2 | 12.39 ns | 1.46 uA | 0.059 uA |
+| ss_cold_low_rc | 0 | 362.3 mVpp | 3.92 / 4.00 GHz | 2 | 17.15 ns | 1.00 uA | 0.003 uA |
+| ff_hot_high_rc | 6 | 819.7 mVpp | 3.69 / 4.20 GHz | 2 | 12.24 ns | 1.94 uA | 0.211 uA |
+
+The block benches at the same crossings give:
+
+| Crossing | Stage delay, code 0 / 7 | Starving current settled to 2%, code 0 / 7 | Tap windows (edge bench) |
+|---|---|---|---|
+| ss_cold_1v98 | 77.0 / 121.7 ps | 8.1 / 5.4 ns | 90.3 to 91.6 ps |
+| ff_hot_1v62 | 79.6 / 110.9 ps | 8.3 / 4.7 ns | 93.9 to 96.0 ps |
+| tt_1v62 | 90.6 / 129.7 ps | 8.9 / 5.3 ns | 88.9 to 90.1 ps |
+| tt_1v98 | 71.7 / 115.2 ps | 7.9 / 5.0 ns | 91.2 to 92.4 ps |
+| tt_cold | 82.5 / 138.4 ps | 8.5 / 5.4 ns | 90.1 to 91.4 ps |
+| tt_hot | 76.3 / 104.7 ps | 8.0 / 4.8 ns | 90.9 to 92.0 ps |
+| ss_cold_low_rc | 104.7 / 149.1 ps | 9.3 / 5.8 ns | 85.7 to 87.3 ps |
+| ff_hot_high_rc | 65.3 / 104.7 ps | 7.4 / 4.5 ns | 94.8 to 96.4 ps |
+
+The starving current misses its 6 ns settling budget at code 0 at every crossing, as it does at the locked corners (see `signoff/pending`). The first lobe still has the settled current, since fire comes at least 12.2 ns after the request.
+
+## Output stage
+
+These figures come from `signoff sim benches/crossings_output.toml output --corner CROSSINGS`, the second part of `make crossings`, on the extracted pg_output driven by the output bench's kit buffers. Row output_pp was met at every crossing.
+
+| Crossing | Output | Tap A and C windows | Gate edge | Switched supply droop |
+|---|---|---|---|---|
+| ss_cold_1v98 | 658.9 mVpp | 94.7 / 94.9 ps | 29.0 ps | 6.8 % |
+| ff_hot_1v62 | 537.4 mVpp | 98.0 / 98.3 ps | 40.6 ps | 9.3 % |
+| tt_1v62 | 460.7 mVpp | 92.9 / 93.1 ps | 36.5 ps | 6.2 % |
+| tt_1v98 | 756.1 mVpp | 95.2 / 95.4 ps | 28.3 ps | 8.7 % |
+| tt_cold | 582.5 mVpp | 94.5 / 94.7 ps | 29.8 ps | 7.1 % |
+| tt_hot | 619.7 mVpp | 94.4 / 94.7 ps | 35.1 ps | 8.1 % |
+| ss_cold_low_rc | 361.5 mVpp | 90.3 / 90.3 ps | 43.2 ps | 4.5 % |
+| ff_hot_high_rc | 829.9 mVpp | 98.6 / 98.9 ps | 32.7 ps | 10.0 % |
+
+The switched supply droops by 9.97% at ff_hot_high_rc during the pulse, at the edge of the 10% budget of the plan.
+
+## Request phase
+
+A request that comes just after a rising clock edge reaches the synchronizer through the opening runt of the clock gate, while one a little later misses that edge and waits a whole clock period more. The phase bench (`make phase`, which runs `signoff sim signoff/squelchtap.toml phase --corner ss_cold --samples 0`) sends one request at each of 36 times over one 4 ns clock period at ss_cold, on the design as signed off, at its chosen code 0.
+
+| Request after the clock rising edge | Request to fire | Request to first lobe peak |
+|---|---|---|
+| 0.006 ns | 13.01 ns | 13.94 ns |
+| 0.406 ns | 12.61 ns | 13.54 ns |
+| 0.786 ns (last one taken by the runt) | 12.23 ns | 13.16 ns |
+| 0.806 ns (first one missed) | 16.21 ns | 17.14 ns |
+| 1.506 ns | 15.51 ns | 16.44 ns |
+| 2.506 ns | 14.51 ns | 15.44 ns |
+| 3.606 ns | 13.41 ns | 14.34 ns |
+
+The slowest phase is 0.8 ns after the edge, with 17.14 ns from request to the first lobe peak, 2.86 ns inside the specification's 20 ns. The margin is over 2 ns, so the sequence was not shortened, and the event bench places its first accepted request at this phase at every corner. Every one of the 36 pulses had the requested sign (`phase.wrong_sign_pulses` = 0). The sweep was run at ss_cold only. At the corners where the event bench gives about 12.2 to 12.9 ns, the runt still takes a request 0.8 ns after the edge, so there the bench times a fast phase. The slow phase at those corners, about one clock period later, was not run; it comes to about 16.5 ns if it adds one period as at ss_cold.
