@@ -12,6 +12,8 @@ squelchtap-pulser is an impulse-radio UWB pulse generator for SKY130. It drives 
  ibias (10 uA), trim[2:0] ---------------> pg_bias
 ```
 
+bias_en also switches the supply of the delay stages' restoring pull-ups inside pg_delay, through an hvt header, so that they do not leak while asleep.
+
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/squelchtap.toml` on this design, and the run that made each one is named beside it. In every whole-circuit bench pg_output is the netlist extracted from its drawn layout (Magic, with coupling capacitance), while pg_bias, pg_delay_stage and pg_edge are schematic netlists (xschem leaves with junction areas and estimated wire loads) and the sequencer is the synthesized gate netlist converted to SPICE. The core apart from pg_output is not drawn yet. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
@@ -84,7 +86,7 @@ make crossings  # each block's shortest bench at the crossing corners
 
 ## Sign-off
 
-The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` runs `signoff run signoff/pg_output.toml`, which checks the drawn output stage (DRC, LVS, extraction and its output bench), and then `signoff run signoff/squelchtap.toml`, which simulates every bench of the whole circuit at every corner of the locked limits and holds each figure to the specification. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason and measured figure, and is still run and printed.
+The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` runs `signoff run signoff/pg_output.toml`, which checks the drawn output stage (DRC, LVS, extraction and its output bench), and then `signoff run signoff/squelchtap.toml`, which simulates every bench of the whole circuit at every corner of the locked limits and holds each figure to the specification. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason and measured figure, and is still run and printed. CI prints that list before it runs the sign-off.
 
 ## Layout of the repository
 
