@@ -1,5 +1,6 @@
 * pg_bias wake and starving headroom
 .include ../spice/pg_delay.spice
+.include starve_probe.spice
 
 * Supplies, power-down release at 5 ns and fire at 25 ns, each through a bench source resistance
 Vsupply vdd 0 {vdd}
@@ -22,11 +23,8 @@ Xdelay vdd 0 bias_en fire vbn vcn t1 t2 t3 pg_delay
 Cwvbn vbn 0 6f
 Cwvcn vcn 0 6f
 
-* Starving current probe: a copy of the stage stack with the switch on and its drain held at vdd/2.
-* Keep its sizes equal to those of pg_delay_stage, which it stands for.
-XMprobe_cascode probe vcn probe_upper 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMprobe_switch probe_upper vdd probe_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMprobe_source probe_source vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=96 ad=6.96 as=7.105 pd=75.84 ps=77.42
+* Starving current probe, its drain held at vdd/2
+Xprobe probe vdd 0 vbn vcn starve_probe
 .ends wake
 
 Xcode0 vdd bias_en 0 fire ibias0 vbn0 vcn0 probe0 t1_0 t2_0 t3_0 wake

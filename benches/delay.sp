@@ -1,6 +1,7 @@
 * pg_delay stage delay, trim range and sleep shift
 .include ../spice/pg_delay.spice
 .include pad_load.spice
+.include starve_probe.spice
 
 * Supplies, power-down release at 1 ns from the sleeping operating point
 Vsupply vdd 0 {vdd}
@@ -36,11 +37,8 @@ Cwt1 t1 0 2f
 Cwt2 t2 0 2f
 Cwt3 t3 0 2f
 
-* Starving current probe: a copy of the stage stack with the switch on and its drain held at vdd/2.
-* Keep its sizes equal to those of pg_delay_stage, which it stands for.
-XMprobe_cascode probe vcn probe_upper 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMprobe_switch probe_upper vdd probe_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMprobe_source probe_source vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=96 ad=6.96 as=7.105 pd=75.84 ps=77.42
+* Starving current probe, its drain held at vdd/2
+Xprobe probe vdd 0 vbn vcn starve_probe
 .ends line
 
 Xline0 vdd bias_en 0 fire arm t1_0 t2_0 t3_0 probe0 line
