@@ -8,10 +8,10 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/squelchtap.toml
 OUTPUT_CONFIG := signoff/pg_output.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_PICTURE := doc/pg_output_layout_magic_klayout.png
+LAYOUT_PICTURE := doc/plots_pg_output_layout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout picture test signoff check demo phase crossings clean
+.PHONY: all build layout picture plots test signoff check demo phase crossings clean
 
 all: build
 
@@ -44,6 +44,12 @@ build/layout/pg_output.mag: layout/pg_output.tcl
 # Picture of the drawn pg_output for the documents, with the MIM layer hidden
 picture: build/layout/pg_output.mag
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/pg_output.gds $(LAYOUT_PICTURE) --hide 89/44 --width 1200 --height 660
+
+# Datasheet plots from a whole sign-off run, for example
+# make plots RUN=build/so LABEL="of commit abc1234", after signoff run ... --out build/so
+plots: picture
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "give RUN=folder of a whole sign-off run and LABEL=its name"; exit 1; }
+	$(PYTHON) -m squelchtap.plots $(RUN) doc --label "$(LABEL)"
 
 test:
 	$(PYTHON) -m pytest -q tests

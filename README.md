@@ -43,7 +43,7 @@ The figures below come from the sign-off run `signoff run signoff/squelchtap.tom
 
 ![Two events of the whole circuit with the sequencer: request, busy, differential output and supply current (event bench, tt, extracted pg_output)](doc/event_tt.png)
 
-![The drawn pg_output (Magic layout, rendered with KLayout)](doc/pg_output_layout_magic_klayout.png)
+![The drawn pg_output (Magic layout, rendered with KLayout)](doc/plots_pg_output_layout.png)
 
 The sign-off gives these figures at every corner (pulse and event benches). PSD peaks are given for the positive and the negative pulse at the chosen code, and the event bench times its first request at the slowest request phase, 0.8 ns after a clock rising edge (see `doc/crossings.md`).
 
@@ -77,7 +77,7 @@ The bias, delay, asleep and phase benches feed no row of the specification, so `
 make demo       # one event at typical, and a plot in build/demo/event.png
 make check      # build, unit tests and both sign-off configurations
 make layout     # draw pg_output in Magic (build/layout/pg_output.mag)
-make picture    # render the drawn pg_output to doc/pg_output_layout_magic_klayout.png
+make picture    # render the drawn pg_output to doc/plots_pg_output_layout.png
 make phase      # sweep the request phase over one clock period at ss_cold
 make crossings  # each block's shortest bench at the crossing corners
 ```
