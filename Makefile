@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PICTURE := doc/pg_output_layout_magic_klayout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout picture test signoff check demo phase crossings clean
+.PHONY: all build layout picture test signoff check demo phase crossings flow clean
 
 all: build
 
@@ -65,6 +65,11 @@ demo: build
 # Sweep the request phase over one clock period at ss_cold (outside CI)
 phase: build
 	signoff sim $(CONFIG) phase --corner ss_cold --samples 0 --out build/phase
+
+# Place and route the sequencer into build/flow for a look (outside CI); the
+# seq_flow bench of the sign-off runs the same script
+flow:
+	flow/run.sh build/flow
 
 # Run each block's shortest bench at the crossings (outside CI); a bench that
 # misses a row is reported and the next one still runs
