@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PICTURE := doc/pg_output_layout_magic_klayout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout picture test signoff check demo phase crossings clean
+.PHONY: all build layout picture test signoff check demo phase crossings seq clean
 
 all: build
 
@@ -65,6 +65,10 @@ demo: build
 # Sweep the request phase over one clock period at ss_cold (outside CI)
 phase: build
 	signoff sim $(CONFIG) phase --corner ss_cold --samples 0 --out build/phase
+
+# Run the sequencer's Icarus benches (outside CI)
+seq: build
+	signoff sim $(CONFIG) seq_tb seq_reset --out build/seq/sim
 
 # Run each block's shortest bench at the crossings (outside CI); a bench that
 # misses a row is reported and the next one still runs
