@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PICTURE := doc/plots_pg_output_layout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout picture plots test signoff check demo phase crossings flow clean
+.PHONY: all build layout picture plots test signoff check demo phase crossings flow seq clean
 
 all: build
 
@@ -76,6 +76,10 @@ phase: build
 # seq_flow bench of the sign-off runs the same script
 flow:
 	flow/run.sh build/flow
+
+# Run the sequencer's Icarus benches (outside CI)
+seq: build
+	signoff sim $(CONFIG) seq_tb seq_reset --out build/seq/sim
 
 # Run each block's shortest bench at the crossings (outside CI); a bench that
 # misses a row is reported and the next one still runs
