@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PICTURE := doc/plots_pg_output_layout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout picture plots test signoff check demo phase crossings flow seq clean
+.PHONY: all build layout picture plots test signoff check demo phase crossings flow seq rerequest clean
 
 all: build
 
@@ -80,6 +80,10 @@ flow:
 # Run the sequencer's Icarus benches (outside CI)
 seq: build
 	signoff sim $(CONFIG) seq_tb seq_reset --out build/seq/sim
+
+# Request again just after busy falls, at the slowest and a fast corner (outside CI)
+rerequest: build
+	signoff sim benches/rerequest.toml rerequest --corner ss_cold,ff_cold --samples 0 --out build/rerequest
 
 # Run each block's shortest bench at the crossings (outside CI); a bench that
 # misses a row is reported and the next one still runs

@@ -34,11 +34,14 @@ module sequencer (
         else
             flag <= 1'b1;
 
-    // Load the polarity only while idle
+    // Load the polarity only while no request is captured
+    // The enable is the flag, which has been low since run rose. Gated by busy
+    // instead, a request just after busy falls met the enable still switching
+    // and kept the polarity of the last event.
     always_ff @(posedge req or negedge rst_n)
         if (!rst_n)
             pol_held <= 1'b0;
-        else if (!busy)
+        else if (!flag)
             pol_held <= pol;
 
     // Drive busy and bias_en from separate cells
