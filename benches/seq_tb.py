@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from squelchtap import bench, icarus
+from squelchtap import bench, icarus, model
 from squelchtap.bench import BenchError, say
 
 TOP = "seq_tb"
@@ -14,22 +14,13 @@ SOURCES = [ROOT / "model/seq_tb.sv", ROOT / "model/pulse_model.sv", ROOT / "rtl/
 FIGURES = ["failures", "checks", "worst_req_to_fire_ns"]
 TIMEOUT_S = 300
 
-# Parameters of pulse_model that the block benches give
-PARAMETERS = ["FIRE_TO_T1_PS", "SPACING1_PS", "SPACING2_PS", "RESET_PS", "TAP_PS", "EDGE_PS",
-              "SUPPLY_V", "PULL_UP_OHM", "PULL_DOWN_OHM", "KEEPER_OHM", "LEG_F", "COUPLING_F"]
-
-# Development stand-in for squelchtap.model.characterise(context, 4), which
-# this branch does not have yet. No bench measured these values.
-STAND_IN = {
-    "FIRE_TO_T1_PS": 150.0, "SPACING1_PS": 100.0, "SPACING2_PS": 100.0, "RESET_PS": 100.0,
-    "TAP_PS": 120.0, "EDGE_PS": 30.0, "SUPPLY_V": 1.75, "PULL_UP_OHM": 250.0, "PULL_DOWN_OHM": 250.0,
-    "KEEPER_OHM": 5000.0, "LEG_F": 100e-15, "COUPLING_F": 2.4e-12,
-}
+PARAMETERS = model.PARAMETERS
+CODE = 4
 
 
 def model_parameters(context):
-    """Pulse model parameters from the block benches at the typical corner and trim code 4."""
-    return dict(STAND_IN)
+    """Pulse model parameters from the block benches at the typical corner and the middle trim code."""
+    return model.characterise(context, CODE)
 
 
 def run(context):
