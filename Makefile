@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PICTURE := doc/plots_pg_output_layout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build layout picture plots test signoff check demo phase crossings flow seq rerequest clean
+.PHONY: all build layout picture plots test signoff check demo phase crossings flow seq rerequest spectrum clean
 
 all: build
 
@@ -80,6 +80,11 @@ flow:
 # Run the sequencer's Icarus benches (outside CI)
 seq: build
 	signoff sim $(CONFIG) seq_tb seq_reset --out build/seq/sim
+
+# Spectrum of a 100 k pulses/s random-polarity train through the model at
+# every corner's chosen code, against the indoor UWB mask (outside CI)
+spectrum: build
+	signoff sim benches/spectrum.toml spectrum --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/spectrum
 
 # Request again just after busy falls, at the slowest and a fast corner (outside CI)
 rerequest: build

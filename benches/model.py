@@ -13,7 +13,7 @@ def run(context):
     results, chosen = pulse.search(context, "search", with_gates=False)
     say(f"{context.corner}: trim code {chosen} chosen")
     parameters = model.characterise(context, chosen)
-    table = model.run_model(context.folder, parameters, model.stimulus())
+    table = model.read_model_table(model.run_model(context.folder, parameters, model.stimulus()))
     pulses = model.model_pulses(table)
 
     # Hold the model to the core's pulses at the chosen code

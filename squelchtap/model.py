@@ -8,7 +8,6 @@ import numpy as np
 from . import measure, pulse
 from .bench import ROOT, BenchError, say
 
-MODEL_FILES = [ROOT / "model" / "pulse_model.sv", ROOT / "model" / "model_tb.sv"]
 TOP = "model_tb"
 MODEL_TABLE = "model_vdiff.txt"
 
@@ -372,15 +371,15 @@ def characterise(context, code):
 
 # Model runs
 
-def run_model(folder, parameters, stimulus=None, name="model"):
-    """Compile the model testbench with the parameters, run it and return its table of vdiff."""
+def run_model(folder, parameters, stimulus=None, name="model", top=TOP, table_name=MODEL_TABLE):
+    """Compile a model testbench with the parameters, run it and return the path of the table it writes."""
     folder = Path(folder).resolve()
     settings = dict(parameters)
     settings.update(stimulus or {})
     build = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(build), "-s", TOP]
-    command += [f"-P{TOP}.{key}={value:.9g}" for key, value in settings.items()]
-    command += [str(path) for path in MODEL_FILES]
+    command = ["iverilog", "-g2012", "-o", str(build), "-s", top]
+    command += [f"-P{top}.{key}={value:.9g}" for key, value in settings.items()]
+    command += [str(ROOT / "model" / "pulse_model.sv"), str(ROOT / "model" / f"{top}.sv")]
     log = folder / f"{name}.log"
     say(f"running the model ({name})")
     compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -388,14 +387,16 @@ def run_model(folder, parameters, stimulus=None, name="model"):
     if compiled.returncode != 0:
         log.write_text(text)
         raise BenchError(f"iverilog failed on the model; see {log}")
-    table = folder / MODEL_TABLE
+    table = folder / table_name
     table.unlink(missing_ok=True)
     ran = subprocess.run(["vvp", "-n", str(build)], cwd=folder, capture_output=True, text=True)
     text += ran.stdout + ran.stderr
     log.write_text(text)
     if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
         raise BenchError(f"the model stopped; see {log}")
-    return read_model_table(table)
+    if not table.is_file():
+        raise BenchError(f"the model wrote no {table_name}; see {log}")
+    return table
 
 
 def read_model_table(path):

@@ -319,7 +319,7 @@ icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is 
 
 @icarus
 def test_model_gives_both_polarities(tmp_path):
-    found = model.model_pulses(model.run_model(tmp_path, PARAMETERS, model.stimulus()))
+    found = model.model_pulses(model.read_model_table(model.run_model(tmp_path, PARAMETERS, model.stimulus())))
     assert [side["sign"] for side in found] == [1, -1]
     assert found[0]["pp_mv"] == pytest.approx(found[1]["pp_mv"], rel=1e-3)
     assert 3.0 < found[0]["psd_ghz"] < 4.5
@@ -328,8 +328,8 @@ def test_model_gives_both_polarities(tmp_path):
 @icarus
 def test_model_amplitude_follows_pull_up(tmp_path):
     weak = dict(PARAMETERS, PULL_UP_OHM=2 * PARAMETERS["PULL_UP_OHM"])
-    strong = model.model_pulses(model.run_model(tmp_path, PARAMETERS, model.stimulus()))[0]["pp_mv"]
-    halved = model.model_pulses(model.run_model(tmp_path, weak, model.stimulus()))[0]["pp_mv"]
+    strong = model.model_pulses(model.read_model_table(model.run_model(tmp_path, PARAMETERS, model.stimulus())))[0]["pp_mv"]
+    halved = model.model_pulses(model.read_model_table(model.run_model(tmp_path, weak, model.stimulus())))[0]["pp_mv"]
     assert 0.4 < halved / strong < 0.8
 
 
