@@ -46,10 +46,11 @@ picture: build/layout/pg_output.mag
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/pg_output.gds $(LAYOUT_PICTURE) --hide 89/44 --width 1200 --height 660
 
 # Datasheet plots from a whole sign-off run, for example
-# make plots RUN=build/so LABEL="of commit abc1234", after signoff run ... --out build/so
+# make plots RUN=build/so LABEL="of commit abc1234", after signoff run ... --out build/so;
+# the mask plot comes from build/spectrum when make spectrum has run
 plots: picture
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "give RUN=folder of a whole sign-off run and LABEL=its name"; exit 1; }
-	$(PYTHON) -m squelchtap.plots $(RUN) doc --label "$(LABEL)"
+	$(PYTHON) -m squelchtap.plots $(RUN) doc --label "$(LABEL)" $(if $(wildcard build/spectrum/spec),--spectrum build/spectrum)
 
 test:
 	$(PYTHON) -m pytest -q tests

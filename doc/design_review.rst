@@ -39,8 +39,10 @@ A row whose covering run is not built yet says so, and stands in
        edge 2 and fire at edge 3. wake_ns is timed from req.
      - ``event.wake_ns`` with the request at the slowest phase, 0.8 ns after
        a clock rising edge, found by the phase bench at ss_cold (see D1):
-       17.14 ns at ss_cold. The sweep of the request phase over one clock
-       period in the sequencer testbench is not built yet.
+       17.14 ns at ss_cold. The sequencer testbench (``seq_tb``, RTL with
+       the pulse model) sweeps the request phase over one clock period in
+       0.25 ns steps and gives at most 15.95 ns from req to fire, for a
+       request just after busy falls while the gate is still open.
    * - R3
      - A reference grounded while asleep recharges 0.25 pF of pin from 10 uA
        and wakes in about 21 ns at ss_cold, so the first pulse is too slow.
@@ -63,7 +65,16 @@ A row whose covering run is not built yet says so, and stands in
        edge 1 on the gated clock.
      - The event bench sends the busy request with the opposite polarity
        before pol_q loads (``event.ignored_requests``, ``event.good_events``).
-       The sequencer testbench cases are not built yet.
+       The sequencer testbench (``seq_tb.failures`` = 0 in 3033 checks)
+       runs a request at every edge of the event and at the edge where the
+       gate closes, two requests 2 ns apart, a 0.3 ns request, pol flipped
+       while arm is high and 200 random requests from a fixed seed, and
+       checks that each accepted request gives exactly one pulse of its own
+       polarity from the model. ``make rerequest`` requests the other
+       polarity from 0.1 ns before to 2 ns after busy falls, on the whole
+       circuit at ss_cold and ff_cold; it found the held polarity stale just
+       after busy fell (``doc/failures.md``), and after the fix gives the
+       requested polarity at every offset.
    * - R5
      - From the tap table, t1, t2 and t3 drive 2, 5 and 3 gate inputs, so
        lobe 1 and lobe 2 differ by 10 to 30 ps.
@@ -111,8 +122,11 @@ A row whose covering run is not built yet says so, and stands in
        17.14 ns at 0.8 ns, where the first capture is missed, so the event
        bench requests at 0.8 ns. ``event.wake_ns`` there is 12.40 ns at tt,
        17.14 ns at ss_cold, 12.92 ns at ss_hot, 12.20 ns at ff_cold and
-       12.24 ns at ff_hot (sign-off run). The sweep over one clock period in
-       the sequencer testbench is not built yet.
+       12.24 ns at ff_hot (sign-off run). ``seq_tb.worst_req_to_fire_ns``
+       is 15.95 ns over its phase sweep and random requests; the RTL has no
+       gate delays, so it cannot show the missed runt. A request from 0.1 ns before
+       to 2 ns after busy falls reaches its first lobe peak 14.6 to 16.7 ns
+       after req at ss_cold (``make rerequest``).
    * - D2
      - Charge shared from the idle stack nodes into mid at switch closure
        replaced the starved ramp, so the trim moved the stage delay by only

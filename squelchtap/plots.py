@@ -141,11 +141,34 @@ def wake(run, target, caption):
     save(figure, target)
 
 
+def mask(run, target, caption):
+    """Average spectrum of the model's long train at each corner against the indoor mask."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    limit = None
+    for corner in CORNERS:
+        path = run / "spec/spectrum" / corner / "spectrum_psd.txt"
+        if not path.is_file():
+            raise measure.MeasureError(f"{path}: no spectrum table; run make spectrum first")
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+        axes.plot(rows[:, 0] / 1e9, rows[:, 1], label=corner, linewidth=1)
+        limit = rows
+    axes.step(limit[:, 0] / 1e9, limit[:, 2], where="post", color="k", label="indoor UWB mask")
+    axes.set_xlim(0.5, 12)
+    axes.set_ylim(-130, -35)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("average EIRP (dBm/MHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.set_title(f"Random-polarity train at 100 k pulses/s, model, 0 dBi antenna\n{caption}", fontsize=9)
+    save(figure, target)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots of a whole sign-off run")
     parser.add_argument("run", type=Path, help="folder of the run (holds spec/values.csv)")
     parser.add_argument("folder", type=Path, help="where the PNG files go")
     parser.add_argument("--label", required=True, help="name of the run for the captions")
+    parser.add_argument("--spectrum", type=Path, help="folder of a make spectrum run, for the mask plot")
     args = parser.parse_args(argv)
     caption = (f"make plots, sign-off run {args.label}\n"
                "extracted pg_output; bias, delay line and tap logic from their schematics")
@@ -156,6 +179,9 @@ def main(argv=None):
         spectra(args.run, args.folder / "plots_spectrum_band.png", caption)
         trim(args.run, args.folder / "plots_trim_curve.png", caption)
         wake(args.run, args.folder / "plots_wake_slow_phase.png", caption)
+        if args.spectrum:
+            mask(args.spectrum, args.folder / "plots_spectrum_mask.png",
+                 f"make plots, make spectrum run {args.spectrum}")
     except measure.MeasureError as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
