@@ -5,7 +5,7 @@ import numpy as np
 from .measure import MeasureError
 
 # Average EIRP limits in a 1 MHz resolution bandwidth above 960 MHz (dBm),
-# 47 CFR 15.517(c); the GPS bands of 15.517(d) are held to the stricter line
+# 47 CFR 15.517(c)
 MASK = [
     (0.96e9, 1.61e9, -75.3),
     (1.61e9, 1.99e9, -53.3),
@@ -13,7 +13,10 @@ MASK = [
     (3.1e9, 10.6e9, -41.3),
     (10.6e9, 20e9, -51.3),
 ]
+# Average EIRP limits of 15.517(d) in the GPS bands, in a resolution bandwidth
+# of 1 kHz (dBm)
 GPS_BANDS = [(1.164e9, 1.240e9, -85.3), (1.559e9, 1.610e9, -85.3)]
+GPS_BANDWIDTH = 1e3
 PEAK_LIMIT_DBM = 0.0
 PEAK_BANDWIDTH = 50e6
 AVERAGE_BANDWIDTH = 1e6
@@ -25,10 +28,37 @@ def mask_limit(freq):
     limit = np.full(np.shape(freq), np.nan)
     for low, high, level in MASK:
         limit[(freq >= low) & (freq < high)] = level
-    for low, high, level in GPS_BANDS:
-        inside = (freq >= low) & (freq < high)
-        limit[inside] = np.minimum(limit[inside], level)
     return limit
+
+
+def sequence_excess(polarities, rate, step=25.0):
+    """Largest power of the polarity sequence in a 1 kHz bin, against its mean.
+
+    With P the pulse spectrum, the train's spectrum is P(f) times the sum of
+    s_k exp(-j 2 pi f k T), which repeats every pulse rate. A random sequence
+    has a mean of N in |sum|^2, so the mean spectrum is that of average_psd;
+    a finite record leaves ripple, and a 1 kHz filter can sit on a peak of it.
+    """
+    signs = np.where(np.asarray(polarities) == 0, 1.0, -1.0)
+    freq = np.arange(0.0, rate, step)
+    phase = np.exp(-2j * np.pi * np.outer(freq, np.arange(len(signs))) / rate)
+    power = np.abs(phase @ signs) ** 2 / len(signs)
+    width = int(round(GPS_BANDWIDTH / step))
+    wrapped = np.concatenate([power, power[:width]])
+    binned = np.convolve(wrapped, np.ones(width) / width, mode="valid")[:len(power)]
+    return float(np.max(binned))
+
+
+def gps_margin(freq, psd_dbm, excess=1.0):
+    """Least margin (dB) to the GPS-band limits, with the 1 MHz average scaled to 1 kHz."""
+    margin = np.inf
+    for low, high, level in GPS_BANDS:
+        inside = (freq >= low) & (freq <= high)
+        if not inside.any():
+            raise MeasureError("the spectrum grid misses a GPS band")
+        worst = np.max(psd_dbm[inside]) + 10 * np.log10(GPS_BANDWIDTH / AVERAGE_BANDWIDTH * excess)
+        margin = min(margin, level - worst)
+    return float(margin)
 
 
 def pulse_transforms(pulses, step):
@@ -145,7 +175,11 @@ def run(context):
     figure("emission_peak_ghz", peak_freq / 1e9)
     figure("band10_low_ghz", low / 1e9)
     figure("band10_high_ghz", high / 1e9)
+    excess = sequence_excess([polarity for polarity, _ in train], RATE)
     figure("mask_margin_db", margin)
     figure("mask_margin_at_ghz", where / 1e9)
+    figure("gps_margin_db", gps_margin(freq, psd))
+    figure("sequence_excess_db", 10 * np.log10(excess))
+    figure("gps_margin_record_db", gps_margin(freq, psd, excess))
     figure("peak_dbm_50mhz", peak)
     figure("peak_margin_db", PEAK_LIMIT_DBM - peak)

@@ -23,7 +23,20 @@ def test_mask_levels():
     freq = np.array([0.5e9, 1.0e9, 1.2e9, 1.8e9, 2.5e9, 4.0e9, 11e9])
     limit = spectrum.mask_limit(freq)
     assert math.isnan(limit[0])
-    assert list(limit[1:]) == [-75.3, -85.3, -53.3, -51.3, -41.3, -51.3]
+    assert list(limit[1:]) == [-75.3, -75.3, -53.3, -51.3, -41.3, -51.3]
+
+
+def test_gps_limit_is_per_kilohertz():
+    freq = np.array([1.0e9, 1.2e9, 1.6e9, 4.0e9])
+    margin = spectrum.gps_margin(freq, np.array([-90.0, -60.0, -70.0, -50.0]))
+    assert margin == pytest.approx(-85.3 - (-60.0 - 30.0))
+
+
+def test_sequence_excess():
+    # An alternating sequence puts all its power on one line, so a bin there holds it all
+    assert spectrum.sequence_excess([0, 1] * 200, 100e3) > 10
+    rng = np.random.default_rng(3)
+    assert 1.0 < spectrum.sequence_excess(rng.integers(0, 2, 400), 100e3) < 10
 
 
 # Average spectrum
@@ -54,8 +67,8 @@ def test_emission_peak_of_a_monocycle():
 
 def test_margin_falls_where_the_mask_is_strictest():
     freq = np.array([1.0e9, 1.2e9, 4.0e9])
-    margin, where = spectrum.margins(freq, np.array([-90.0, -90.0, -60.0]))
-    assert margin == pytest.approx(4.7)
+    margin, where = spectrum.margins(freq, np.array([-90.0, -70.0, -60.0]))
+    assert margin == pytest.approx(-5.3)
     assert where == 1.2e9
 
 

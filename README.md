@@ -78,11 +78,16 @@ make demo       # one event at typical, and a plot in build/demo/event.png
 make check      # build, unit tests and both sign-off configurations
 make layout     # draw pg_output in Magic (build/layout/pg_output.mag)
 make picture    # render the drawn pg_output to doc/plots_pg_output_layout.png
+make plots RUN=folder LABEL=name  # datasheet plots of a whole sign-off run, into doc/plots_*.png
 make phase      # sweep the request phase over one clock period at ss_cold
+make rerequest  # request again just after busy falls, at ss_cold and ff_cold
 make crossings  # each block's shortest bench at the crossing corners
+make spectrum   # long random-polarity train through the model against the indoor UWB mask
+make seq        # the sequencer's Icarus testbench and reset test
+make flow       # place and route the sequencer into build/flow
 ```
 
-`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd, converts the gate netlist to SPICE with `python3 -m squelchtap.netlist` and draws pg_output in Magic. The Python parts need numpy, scipy, matplotlib and pytest. `make phase` and `make crossings` run outside CI, and their results are kept in `doc/crossings.md`.
+`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd, converts the gate netlist to SPICE with `python3 -m squelchtap.netlist` and draws pg_output in Magic. The Python parts need numpy, scipy, matplotlib and pytest. `make phase`, `make rerequest`, `make crossings` and `make spectrum` run outside CI; their results are kept in `doc/crossings.md` and `doc/spectrum.md`. The Icarus benches need Icarus Verilog 13 (`iverilog -g2012`), and the flow needs OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`.
 
 ## Sign-off
 
@@ -95,9 +100,11 @@ The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` ru
 | xschem/ | leaf schematics and symbols (pg_bias, pg_delay_stage, pg_edge, pg_driver, pg_bridge), edited in xschem |
 | spice/ | hand-written levels: pg_delay, pg_output, pg_core, squelchtap |
 | layout/ | the Magic Tcl script that draws pg_output, and its picture renderer |
-| rtl/, flow/ | the sequencer and its Yosys script |
-| benches/ | decks (bias, delay, edge, output), the pad and load model, command benches and the crossing corners |
+| rtl/ | the sequencer |
+| model/ | the real-number pulse model and its testbenches (pulse, train, sequencer, reset) |
+| flow/ | the sequencer's Yosys script for the simulation netlist, and the script, configuration and constraints of its routed flow |
+| benches/ | decks (bias, delay, edge, output), the pad and load model, command benches, and the configurations that run outside CI (crossings, rerequest, spectrum) |
 | squelchtap/ | measurements, trim search, bench runner, plots and netlist converter (Python) |
 | tests/ | pytest tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
 | signoff/ | both configurations, the copies of the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, plots |
+| doc/ | datasheet, design review, design failures, crossings, spectrum, plots |
