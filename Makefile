@@ -85,7 +85,7 @@ seq: build
 # Spectrum of a 100 k pulses/s random-polarity train through the model at
 # every corner's chosen code, against the indoor UWB mask (outside CI)
 spectrum: build
-	signoff sim benches/spectrum.toml spectrum --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out build/spectrum
+	signoff sim benches/spectrum.toml spectrum --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/spectrum
 
 # Request again just after busy falls, at the slowest and a fast corner (outside CI)
 rerequest: build

@@ -16,7 +16,7 @@ bias_en also switches the supply of the delay stages' restoring pull-ups inside 
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/squelchtap.toml` on this design, and the run that made each one is named beside it. In every whole-circuit bench pg_output is the netlist extracted from its drawn layout (Magic, with coupling capacitance), while pg_bias, pg_delay_stage and pg_edge are schematic netlists (xschem leaves with junction areas and estimated wire loads) and the sequencer is the synthesized gate netlist converted to SPICE. The core apart from pg_output is not drawn yet. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
+The figures below come from the sign-off run of CI (`bash .ci/run` on a fresh clone of commit 55f2483, which ends in SIGNOFF PASS for both configurations), and the bench and corner that made each one are named beside it. The datasheet, `doc/datasheet.md`, gives every row of the specification with its worst corner, the trim table and the plots. In every whole-circuit bench pg_output is the netlist extracted from its drawn layout (Magic, with coupling capacitance), while pg_bias, pg_delay_stage and pg_edge are schematic netlists (xschem leaves with junction areas and estimated wire loads) and the sequencer is the synthesized gate netlist converted to SPICE. The core apart from pg_output is not drawn yet. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -38,12 +38,17 @@ The figures below come from the sign-off run `signoff run signoff/squelchtap.tom
 | Average current at 100 k pulses/s | 1.29 uA | event, tt |
 | Standby current | 0.005 uA | event, tt |
 | Drawn pg_output: DRC errors, LVS, area | 0, match, 7634 um2 | `signoff run signoff/pg_output.toml` |
+| Model against the extracted core, peak-to-peak error, worst corner | 3.90 % (ff_cold; 1.35 % at tt) | model, every corner |
+| Model PSD peak at the chosen code | 3.84 GHz | model, tt |
+| Sequencer testbench around the model, failed checks | 0 of 3033 | seq_tb |
+| Worst request to fire in the sequencer testbench | 15.95 ns | seq_tb |
+| Reset test on the synthesized netlist, unknown outputs | 0 of 240 checks | seq_reset |
+| Routed sequencer: router violations, setup and hold slack with a 5% derate | 0, 0.797 ns (slow), 0.296 ns (fast) | seq_flow |
+| Planted faults caught (delay stage, tap logic, layout, sequencer) | 4 of 4 | faults of both configurations |
 
-![Differential output and its spectrum at the chosen code, both polarities (pulse bench, tt, extracted pg_output)](doc/pulse_tt.png)
+![Positive pulse at the chosen code at the five corners (make plots, CI run of commit 55f2483, extracted pg_output, schematic core)](doc/plots_pulse_corners.png)
 
-![Two events of the whole circuit with the sequencer: request, busy, differential output and supply current (event bench, tt, extracted pg_output)](doc/event_tt.png)
-
-![The drawn pg_output (Magic layout, rendered with KLayout)](doc/plots_pg_output_layout.png)
+![The drawn pg_output (Magic layout, rendered with KLayout by make plots)](doc/plots_pg_output_layout.png)
 
 The sign-off gives these figures at every corner (pulse and event benches). PSD peaks are given for the positive and the negative pulse at the chosen code, and the event bench times its first request at the slowest request phase, 0.8 ns after a clock rising edge (see `doc/crossings.md`).
 
@@ -69,7 +74,7 @@ At ff_hot the asleep current splits into 0.16 nA in pg_bias, 7.1 nA in pg_delay,
 
 The drawn pg_output (`signoff run signoff/pg_output.toml`) passes DRC and LVS with 7634 um2 of area, and its output bench on the extraction gives 602 mVpp at tt, 364 mVpp at ss_cold, 424 mVpp at ss_hot, 842 mVpp at ff_cold and 827 mVpp at ff_hot. The extraction holds 98.6 fF between each leg and its pad-side coupling node beside the MIM capacitor itself, which may count the MIM fringe twice; this was not checked against another extractor. The crossings of supply, temperature and parasitics and the request-phase sweep are in `doc/crossings.md`.
 
-The bias, delay, asleep and phase benches feed no row of the specification, so `signoff run` does not run them; `signoff sim` does. The real-number model, the sequencer's own benches and its routed flow are not built yet, and they stand in `signoff/pending` with the design budgets of the delay line that are still missed.
+The bias, asleep and phase benches feed no row, so `signoff run` does not run them; `signoff sim` does. The delay bench feeds the design-budget row stage_code0_short. The design budgets of the delay line that are still missed after three recorded attempts stand in `signoff/pending` with their best figures. The spectrum of a long random-polarity train through the model meets the FCC indoor UWB limits with at least 13.3 dB of margin (`make spectrum`, `doc/spectrum.md`).
 
 ## Using it
 

@@ -75,3 +75,7 @@ A request that comes just after a rising clock edge reaches the synchronizer thr
 | 3.606 ns | 13.41 ns | 14.34 ns |
 
 The slowest phase is 0.8 ns after the edge, with 17.14 ns from request to the first lobe peak, 2.86 ns inside the specification's 20 ns. The margin is over 2 ns, so the sequence was not shortened, and the event bench places its first accepted request at this phase at every corner. Every one of the 36 pulses had the requested sign (`phase.wrong_sign_pulses` = 0). The sweep was run at ss_cold only. At the corners where the event bench gives about 12.2 to 12.9 ns, the runt still takes a request 0.8 ns after the edge, so there the bench times a fast phase. The slow phase at those corners, about one clock period later, was not run; it comes to about 16.5 ns if it adds one period as at ss_cold.
+
+## Request just after busy falls
+
+`make rerequest` sends a positive request at the slow phase and then a negative one from 0.1 ns before to 2 ns after busy falls, at ss_cold and ff_cold (whole circuit, extracted pg_output, schematic core, synthesized sequencer). Every second request gave one negative pulse, and none was lost. The first lobe peak came 14.60 to 16.70 ns after req at ss_cold and 14.41 to 16.51 ns at ff_cold, the latest for the earliest request. Before the held polarity was enabled by the request flag, the request 0.05 ns after busy fell gave a positive pulse at ss_cold (see `doc/failures.md`).
