@@ -106,7 +106,7 @@ Three designs of the delay stage were tried against the plan's budgets of at lea
 
 A negative request 0.05 ns after busy fell, at ss_cold, gave a positive pulse (request sweep after busy falls, whole circuit, extracted pg_output). The register that holds the requested polarity loaded only while busy was low, through a mux whose select was busy itself. busy falls with run, and the mux was still switching when the request edge came, so the register kept the polarity of the last event. The zero-delay RTL bench cannot see this. The enable is now the request flag, which has been low since run rose, and the same sweep gives the negative pulse at every offset from 0.1 ns before to 0.05 ns after busy falls (`make rerequest`).
 
-## Model pulses narrower than the transistors' only in time
+## Model tap windows too wide
 
 The first model placed each tap's conductance ramp on the half-supply crossing of its gate and fitted the on-resistances by least squares. The amplitude agreed within 1.9 to 4.9% at the five corners (model bench), but the model's PSD peak came out low, 3.53 GHz against 3.94 GHz at ss_cold. The taps conduct only once their gates are near the rail, so in the output block run the half-conductance points lag the gate crossings by 8 to 20 ps and every real window is shorter. The model now has a conduction lag for the pull-ups and one for the pull-downs, measured from the tap currents. Taking the conduction edge from the tap current as well then missed both ways (-6.7% at tt with a 10 to 90% edge, +8.6% at ss_cold with a lower-half edge), because a pull-up's conductance rises fast and then creeps as its gate settles. The edge now comes from the gate (10 to 90% over 0.8), and the pull-up resistance gives the same conductance-time over its half-conductance window, which brings the error to 1.3 to 3.9%. Forward Euler at a 0.5 ps step was 1% off on a leg time constant of about 2 ps, so the model integrates with Heun's method.
 
