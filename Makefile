@@ -35,7 +35,7 @@ build/seq/sequencer.spice: build/seq/sequencer.v squelchtap/netlist.py
 
 # Draw pg_output with the kit's device generators; the folder is emptied
 # first because Magic would load a stale pg_output.mag
-build/layout/pg_output.mag: layout/pg_output.tcl
+build/layout/pg_output.mag: layout/pg_output.tcl layout/devices.tcl
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pg_output.tcl > magic.log 2>&1
