@@ -17,7 +17,9 @@ all: build
 
 build: $(LEAF_NETLISTS) build/seq/sequencer.spice layout
 
-layout: build/layout/pg_output.mag
+LAYOUTS := pg_output
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
 
 # Netlist each leaf schematic
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -33,13 +35,13 @@ build/seq/sequencer.v: rtl/sequencer.sv flow/synth.ys
 build/seq/sequencer.spice: build/seq/sequencer.v squelchtap/netlist.py
 	$(PYTHON) -m squelchtap.netlist $< -o $@
 
-# Draw pg_output with the kit's device generators; the folder is emptied
-# first because Magic would load a stale pg_output.mag
-build/layout/pg_output.mag: layout/pg_output.tcl layout/devices.tcl
-	rm -rf $(@D)
+# Draw a cell with the kit's device generators; the cell's own files are
+# removed first because Magic would load a stale one
+build/layout/%.mag: layout/%.tcl layout/devices.tcl
 	mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pg_output.tcl > magic.log 2>&1
-	@grep -q '^pg_output:' $(@D)/magic.log || { echo "magic did not finish pg_output; see $(@D)/magic.log"; exit 1; }
+	rm -f $(@D)/$*.mag $(@D)/$*.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1
+	@grep -q '^$*:' $(@D)/$*.log || { echo "magic did not finish $*; see $(@D)/$*.log"; exit 1; }
 
 # Picture of the drawn pg_output for the documents, with the MIM layer hidden
 picture: build/layout/pg_output.mag
