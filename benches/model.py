@@ -10,7 +10,7 @@ from squelchtap.bench import BenchError, figure, say
 
 
 def run(context):
-    results, chosen = pulse.search(context, "search", with_gates=False)
+    results, chosen = pulse.choose(context, "search")
     say(f"{context.corner}: trim code {chosen} chosen")
     parameters = model.characterise(context, chosen)
     table = model.read_model_table(model.run_model(context.folder, parameters, model.stimulus()))

@@ -1,14 +1,14 @@
 * pg_core
 
-.subckt pg_core vdd vss ibias bias_en trim0 trim1 trim2 fire arm pol_q outp outn
+.subckt pg_core vdd_bias vdd_delay vdd_edge vdd_out vss ibias bias_en trim0 trim1 trim2 fire arm pol_q outp outn
 
 * Bias and delay line
-xbias vdd vss ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
-xdelay vdd vss bias_en fire vbn vcn t1 t2 t3 pg_delay
+xbias vdd_bias vss ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
+xdelay vdd_delay vss bias_en fire vbn vcn t1 t2 t3 pg_delay
 
 * Tap logic and output stage
-xedge vdd vss t1 t2 t3 arm pol_q tap_a tap_b tap_c tap_d pg_edge
-xout vdd vss bias_en tap_a tap_b tap_c tap_d outp outn pg_output
+xedge vdd_edge vss t1 t2 t3 arm pol_q tap_a tap_b tap_c tap_d pg_edge
+xout vdd_out vss bias_en tap_a tap_b tap_c tap_d outp outn pg_output
 
 * Estimated wire loads
 * vbn and vcn run the length of the delay line, about 40 um each

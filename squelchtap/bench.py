@@ -53,7 +53,7 @@ class Context:
 
     def kit_cells(self, names):
         """A file with the kit cells that the bench drivers use, less those the cell netlist already defines."""
-        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", self.cells_text())}
+        defined = self.defined()
         wanted = [name for name in names if name.lower() not in defined]
         path = self.folder / "bench_cells.spice"
         parts = []
@@ -67,10 +67,26 @@ class Context:
         path.write_text("* Bench driver cells from the kit\n" + "\n".join(parts) + "\n")
         return path
 
+    def defined(self):
+        """Names of the subcircuits that the cell netlist defines, in lower case."""
+        return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", self.cells_text())}
+
     def includes(self, *files):
-        """Header, cell netlist and the project's hand-written levels, as .include lines."""
+        """Header, cell netlist and the project's hand-written levels, as .include lines.
+
+        A hand-written level whose subcircuit the cell netlist already defines is
+        a drawn cell, whose extraction the netlist holds, so it is left out.
+        """
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{Path(name) if Path(name).is_absolute() else ROOT / name}"' for name in files]
+        for name in files:
+            path = Path(name) if Path(name).is_absolute() else ROOT / name
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            own = {found.lower() for found in re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())}
+            if own and own <= self.defined():
+                say(f"{path.name}: its cells come from the cell netlist")
+                continue
+            lines.append(f'.include "{path}"')
         return "\n".join(lines)
 
     def simulate(self, name, deck):

@@ -25,16 +25,17 @@ FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 FATAL = re.compile(r"^(?:FATAL|ERROR)\b.*$", re.M)
 
 
-def compile_bench(folder, top, sources, parameters=None, name=None):
-    """Compile a bench with the kit's cell models; a compile error ends the bench."""
+def compile_bench(folder, top, sources, parameters=None, name=None, kit=True):
+    """Compile a bench, with the kit's cell models unless kit is false; a compile error ends the bench."""
     name = name or top
     output = Path(folder) / f"{name}.vvp"
+    models = KIT_MODELS if kit else []
     command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
-    command += [f"-D{define}" for define in DEFINES]
+    command += [f"-D{define}" for define in DEFINES] if kit else []
     for key, value in (parameters or {}).items():
         command.append(f"-P{top}.{key}={value!r}" if isinstance(value, float) else f"-P{top}.{key}={value}")
-    command += [str(source) for source in sources] + [str(model) for model in KIT_MODELS]
-    missing = [str(path) for path in list(sources) + KIT_MODELS if not Path(path).is_file()]
+    command += [str(source) for source in sources] + [str(model) for model in models]
+    missing = [str(path) for path in list(sources) + models if not Path(path).is_file()]
     if missing:
         raise BenchError(f"missing source for {name}: {', '.join(missing)}")
     (Path(folder) / f"{name}.command").write_text(" ".join(command) + "\n")

@@ -1,15 +1,15 @@
 """Real-number pulse model: block characterisation and model runs"""
 
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, pulse
+from . import icarus, measure, pulse
 from .bench import ROOT, BenchError, say
 
 TOP = "model_tb"
 MODEL_TABLE = "model_vdiff.txt"
+MODEL_TIMEOUT_S = 600
 
 # Every parameter of pulse_model that characterise measures
 PARAMETERS = (
@@ -41,36 +41,25 @@ ACTIVE_LOW = {"a": True, "b": False, "c": True, "d": False}
 
 # Delay line at one trim code
 
+# Arm and fire fall soon after the pulse, arm first as the sequencer orders them,
+# so that the reset of the delay line is timed in the same transient (s)
+DISARM_AT = pulse.FIRE_AT + 2.5e-9
+UNFIRE_AT = pulse.FIRE_AT + 3.5e-9
+DELAY_STOP = UNFIRE_AT + 1.5e-9
+DELAY_VECTORS = "v(fire) v(t1) v(t2) v(t3) v(tap_a) v(tap_b) v(tap_c) v(tap_d)"
+
+
 def delay_deck(context, code):
-    """pg_bias and pg_delay at one trim code, loaded by pg_edge and pg_output, fired as in the pulse bench."""
+    """pg_bias and pg_delay at one trim code, loaded by pg_edge and pg_output, fired once per polarity from the asleep state."""
     vdd = context.vdd
-    bench_cells = context.kit_cells(BENCH_CELLS)
-    arm = [(0, 0), (pulse.ARM_AT, 1), (pulse.DISARM_AT, 0),
-           (pulse.HALF + pulse.ARM_AT, 1), (pulse.HALF + pulse.DISARM_AT, 0)]
-    fire = [(0, 0), (pulse.FIRE_AT, 1), (pulse.UNFIRE_AT, 0),
-            (pulse.HALF + pulse.FIRE_AT, 1), (pulse.HALF + pulse.UNFIRE_AT, 0)]
-    polarity = [(0, 0), (pulse.HALF - 0.2e-9, 1)]
-    trims = "\n".join(f"Vtrim{bit} trim{bit}_src 0 {vdd * ((code >> bit) & 1):g}\nRtrim{bit} trim{bit}_src trim{bit} 1k"
-                      for bit in range(3))
-    saved = "v(fire) v(t1) v(t2) v(t3) v(tap_a) v(tap_b) v(tap_c) v(tap_d)"
-    return f"""* pg_delay block at trim code {code}
-{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice")}
-
-* Supplies and bench bias
-Vsupply vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-Ibias 0 ibias {{ibias}}
-Cpin ibias 0 0.25p
-
-* Static inputs through bench resistance
-Ven bias_en_src 0 {{vdd}}
-Ren bias_en_src bias_en 1k
-{trims}
-
-* Timed inputs through kit buffers
-{pulse.driver("arm", "arm", pulse.pwl(arm, vdd))}
-{pulse.driver("fire", "fire", pulse.pwl(fire, vdd))}
-{pulse.driver("pol", "pol_q", pulse.pwl(polarity, vdd))}
+    runs = "\n".join(f"alter @vpol[dc] = {polarity * vdd:g}\ntran {pulse.MAX_STEP:.4g} {DELAY_STOP:.4g}\n"
+                     f"wrdata delay_{name}.txt {DELAY_VECTORS}\ndestroy all" for polarity, name in pulse.POLARITIES.items())
+    return f"""{pulse.preamble(context, f"pg_delay block at trim code {code}", (), code, ["spice/pg_delay.spice"], BENCH_CELLS)}
+* Wake, arm and fire through kit buffers as the sequencer orders them
+{pulse.driver("en", "bias_en", pulse.pwl([(0, 0), (pulse.WAKE_AT, 1)], vdd))}
+{pulse.driver("arm", "arm", pulse.pwl([(0, 0), (pulse.ARM_AT, 1), (DISARM_AT, 0)], vdd))}
+{pulse.driver("fire", "fire", pulse.pwl([(0, 0), (pulse.FIRE_AT, 1), (UNFIRE_AT, 0)], vdd))}
+{pulse.driver("pol", "pol_q", "DC 0")}
 
 * Bias and delay line, loaded by the tap logic and the output stage
 Xbias vdd 0 ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
@@ -93,30 +82,37 @@ Cwtapd tap_d 0 3f
 Cwen bias_en 0 4f
 
 .control
-{pulse.transient(saved, "1p", pulse.STOP, "delay.txt")}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {DELAY_VECTORS}
+{runs}
 .endc
 .end
 """
 
 
-def delay_timing(table, vdd):
-    """Fire-to-t1 delay, tap spacings, reset time and tap logic delay, each the mean of both pulses (ps)."""
-    time = measure.column(table, "time")
+def delay_timing(tables, vdd):
+    """Fire-to-t1 delay, tap spacings, reset time and tap logic delay, each the mean of both polarities (ps).
+
+    tables maps each polarity (0 or 1) to its transient's table.
+    """
     level = vdd / 2
-    fire = measure.column(table, "v(fire)")
-    taps = {name: measure.column(table, f"v({name})") for name in ("t1", "t2", "t3")}
-    commands = {tap: measure.column(table, f"v(tap_{tap})") for tap in "abcd"}
     found = {"first": [], "spacing1": [], "spacing2": [], "reset": [], "logic": []}
-    for polarity, offset in ((0, 0.0), (1, pulse.HALF)):
-        after = offset + pulse.FIRE_AT - 0.2e-9
+    for polarity, table in tables.items():
+        time = measure.column(table, "time")
+        fire = measure.column(table, "v(fire)")
+        taps = {name: measure.column(table, f"v({name})") for name in ("t1", "t2", "t3")}
+        commands = {tap: measure.column(table, f"v(tap_{tap})") for tap in "abcd"}
+        after = pulse.FIRE_AT - 0.2e-9
         fired = measure.crossing(time, fire, level, True, after)
         rises = {name: measure.crossing(time, value, level, True, after) for name, value in taps.items()}
         if not rises["t1"] < rises["t2"] < rises["t3"]:
-            raise measure.MeasureError(f"delay taps of pulse {polarity + 1} do not rise in order")
+            raise measure.MeasureError(f"delay taps of the {pulse.POLARITIES[polarity]} pulse do not rise in order")
         found["first"].append(rises["t1"] - fired)
         found["spacing1"].append(rises["t2"] - rises["t1"])
         found["spacing2"].append(rises["t3"] - rises["t2"])
-        unfired = measure.crossing(time, fire, level, False, offset + pulse.UNFIRE_AT - 0.2e-9)
+        unfired = measure.crossing(time, fire, level, False, UNFIRE_AT - 0.2e-9)
         found["reset"].append(max(measure.crossing(time, value, level, False, unfired) for value in taps.values()) - unfired)
         for tap, source in TURN_ON[polarity].items():
             found["logic"].append(measure.crossing(time, commands[tap], level, True, after) - rises[source])
@@ -342,7 +338,8 @@ def characterise(context, code):
     """Measure every parameter of pulse_model at the corner of the run and the given trim code."""
     say(f"{context.corner}: characterising the delay line at code {code}")
     context.simulate(f"delay_code{code}", delay_deck(context, code))
-    timing = delay_timing(measure.read_table(context.folder / "delay.txt"), context.vdd)
+    tables = {polarity: measure.read_table(context.folder / f"delay_{name}.txt") for polarity, name in pulse.POLARITIES.items()}
+    timing = delay_timing(tables, context.vdd)
     say(f"{context.corner}: fire to t1 {timing['first']:.1f} ps, spacings {timing['spacing1']:.1f} and "
         f"{timing['spacing2']:.1f} ps, reset {timing['reset']:.1f} ps, tap logic {timing['logic']:.1f} ps")
 
@@ -374,28 +371,15 @@ def characterise(context, code):
 def run_model(folder, parameters, stimulus=None, name="model", top=TOP, table_name=MODEL_TABLE):
     """Compile a model testbench with the parameters, run it and return the path of the table it writes."""
     folder = Path(folder).resolve()
-    settings = dict(parameters)
+    settings = {key: float(value) if isinstance(value, np.floating) else value for key, value in parameters.items()}
     settings.update(stimulus or {})
-    build = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(build), "-s", top]
-    command += [f"-P{top}.{key}={value:.9g}" for key, value in settings.items()]
-    command += [str(ROOT / "model" / "pulse_model.sv"), str(ROOT / "model" / f"{top}.sv")]
-    log = folder / f"{name}.log"
-    say(f"running the model ({name})")
-    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    text = " ".join(command) + "\n" + compiled.stdout + compiled.stderr
-    if compiled.returncode != 0:
-        log.write_text(text)
-        raise BenchError(f"iverilog failed on the model; see {log}")
+    sources = [ROOT / "model" / "pulse_model.sv", ROOT / "model" / f"{top}.sv"]
+    compiled = icarus.compile_bench(folder, top, sources, settings, name, kit=False)
     table = folder / table_name
     table.unlink(missing_ok=True)
-    ran = subprocess.run(["vvp", "-n", str(build)], cwd=folder, capture_output=True, text=True)
-    text += ran.stdout + ran.stderr
-    log.write_text(text)
-    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
-        raise BenchError(f"the model stopped; see {log}")
+    icarus.run_bench(folder, compiled, name, MODEL_TIMEOUT_S)
     if not table.is_file():
-        raise BenchError(f"the model wrote no {table_name}; see {log}")
+        raise BenchError(f"the model wrote no {table_name}; see {folder / name}.log")
     return table
 
 
@@ -416,22 +400,33 @@ def pp_error_pct(model_mv, core_mv):
 
 # Comparison with the transistors
 
+# Stimulus of model_tb (s): one pulse of each polarity, the second HALF later.
+# The model keeps no bias state, so the two pulses are alike in shape to pulses
+# fired from the asleep state.
+MODEL_ARM, MODEL_FIRE, MODEL_DISARM, MODEL_UNFIRE = 0.5e-9, 1.5e-9, 3.5e-9, 4.5e-9
+MODEL_HALF = 5e-9
+MODEL_STOP = 2 * MODEL_HALF + 0.5e-9
+
+
 def stimulus():
-    """Arm and fire timing of the pulse bench, in the testbench's picoseconds."""
-    return {"ARM_PS": 1e12 * pulse.ARM_AT, "FIRE_PS": 1e12 * pulse.FIRE_AT, "DISARM_PS": 1e12 * pulse.DISARM_AT,
-            "UNFIRE_PS": 1e12 * pulse.UNFIRE_AT, "HALF_PS": 1e12 * pulse.HALF,
-            "POLARITY_PS": 1e12 * (pulse.HALF - 0.2e-9), "STOP_PS": 1e12 * pulse.STOP}
+    """Arm and fire timing of model_tb, in the testbench's picoseconds."""
+    return {"ARM_PS": 1e12 * MODEL_ARM, "FIRE_PS": 1e12 * MODEL_FIRE, "DISARM_PS": 1e12 * MODEL_DISARM,
+            "UNFIRE_PS": 1e12 * MODEL_UNFIRE, "HALF_PS": 1e12 * MODEL_HALF,
+            "POLARITY_PS": 1e12 * (MODEL_HALF - 0.2e-9), "STOP_PS": 1e12 * MODEL_STOP}
 
 
 def model_pulses(table):
-    """Peak to peak (mV) and PSD peak (GHz) of the model's positive and negative pulse, in the pulse bench's windows."""
+    """Peak to peak (mV) and PSD peak (GHz) of the model's positive and negative pulse.
+
+    Each window runs from 1 ns before fire to 3 ns after it, as in the pulse bench.
+    """
     time = measure.column(table, "time")
     vdiff = measure.column(table, "vdiff")
     found = []
-    for offset in (0.0, pulse.HALF):
-        part_time, part = measure.window(time, vdiff, offset + pulse.ARM_AT, offset + pulse.UNFIRE_AT)
+    for offset in (0.0, MODEL_HALF):
+        part_time, part = measure.window(time, vdiff, offset + MODEL_FIRE - 1e-9, offset + MODEL_FIRE + 3e-9)
         if measure.peak_to_peak(part) <= 0:
-            raise measure.MeasureError(f"the model gave no pulse after {offset + pulse.FIRE_AT:g} s")
+            raise measure.MeasureError(f"the model gave no pulse after {offset + MODEL_FIRE:g} s")
         found.append({"pp_mv": 1e3 * measure.peak_to_peak(part), "psd_ghz": measure.psd_peak(part_time, part)[0],
                       "sign": measure.polarity(part_time, part)})
     return found

@@ -45,7 +45,7 @@ def timing(context, phase_ns, code):
 
 
 def run(context):
-    results, code = pulse.search(context, "search", with_gates=False)
+    results, code = pulse.choose(context, "search")
     say(f"{context.corner}: trim code {code} chosen")
     found = {}
     for phase_ns in PHASES_NS:

@@ -1,4 +1,4 @@
-"""Trim search on pg_core"""
+"""Pulse bench and trim search on pg_core"""
 
 import numpy as np
 
@@ -8,10 +8,25 @@ from .bench import BenchError, figure, say
 CODES = range(8)
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
-# Bench timing for one polarity (s): arm, fire, arm off, fire off
-ARM_AT, FIRE_AT, DISARM_AT, UNFIRE_AT = 0.5e-9, 1.5e-9, 3.5e-9, 4.5e-9
-HALF = 5e-9
-STOP = 2 * HALF + 0.5e-9
+# Supply ports of pg_core, one per block
+CORE_BLOCKS = ("bias", "delay", "edge", "out")
+
+# Product timing from the asleep state (s). bias_en rises, and arm and fire
+# follow at the sequencer's shortest interval, gated edges 2 and 3 after a
+# request whose opening runt the synchronizer takes.
+WAKE_AT = 0.5e-9
+ARM_AT = WAKE_AT + 7e-9
+FIRE_AT = WAKE_AT + 11e-9
+STOP = FIRE_AT + 3e-9
+
+# Largest time step of a pulse transient. Against a 1 ps cap, 5 ps runs 4.7
+# times faster and moved the output by +0.3% and the PSD peak by -0.1% (tt,
+# code 3), less than the 5 MHz resolution of the PSD peak's grid.
+MAX_STEP = 5e-12
+
+# Stage delay that puts the PSD peak at the band centre. Over every code and
+# corner the trim tables give a PSD peak times tap spacing of 0.378 to 0.412.
+PEAK_TIMES_SPACING = 0.395
 
 # Core probes, as named in pg_core and pg_output
 PROBES = {
@@ -19,7 +34,10 @@ PROBES = {
     "gate_a": "v(xcore.xout.gate_a)", "gate_b": "v(xcore.xout.gate_b)",
     "gate_c": "v(xcore.xout.gate_c)", "gate_d": "v(xcore.xout.gate_d)",
 }
+POLARITIES = {0: "positive", 1: "negative"}
 
+
+# Shared deck parts
 
 def driver(name, node, source):
     """A kit buffer on the bench supply, fed by an ideal source with real edges."""
@@ -35,16 +53,6 @@ def clock(vdd, first_edge, period):
     return f"PULSE(0 {vdd:g} {first_edge:.4g} 60p 60p {period / 2 - 100e-12:.4g} {period:.4g})"
 
 
-def transient(saved, step, stop, table):
-    """Control block of one transient that writes the saved vectors to a table."""
-    return f"""set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {saved}
-tran {step} {stop:.4g}
-wrdata {table} {saved}"""
-
-
 def pwl(points, vdd, edge=50e-12):
     """PWL text for a logic level list of (time, level) steps with the given edge."""
     words = ["0", f"{points[0][1] * vdd:g}"]
@@ -53,38 +61,79 @@ def pwl(points, vdd, edge=50e-12):
     return "PWL(" + " ".join(words) + ")"
 
 
-def core_deck(context, code_lines, with_gates=True):
-    """pg_core with the pad load, awake, firing one pulse of each polarity per transient."""
-    vdd = context.vdd
-    bench_cells = context.kit_cells([BUFFER])
-    arm = [(0, 0), (ARM_AT, 1), (DISARM_AT, 0), (HALF + ARM_AT, 1), (HALF + DISARM_AT, 0)]
-    fire = [(0, 0), (FIRE_AT, 1), (UNFIRE_AT, 0), (HALF + FIRE_AT, 1), (HALF + UNFIRE_AT, 0)]
-    polarity = [(0, 0), (HALF - 0.2e-9, 1)]
-    return f"""* pg_core pulse bench
-{context.includes(bench_cells, "benches/pad_load.spice", "spice/pg_delay.spice", "spice/pg_core.spice")}
+def transient(saved, stop, table, step=MAX_STEP):
+    """Control block of one transient that writes the saved vectors to a table."""
+    return f"""set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step:.4g} {stop:.4g}
+wrdata {table} {saved}"""
 
-* Supplies and bench bias
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def trim_sources(code, vdd):
+    """Static trim pins through bench resistance."""
+    return "\n".join(f"Vtrim{bit} trim{bit}_src 0 {level * vdd:g}\nRtrim{bit} trim{bit}_src trim{bit} 1k"
+                     for bit, level in enumerate(code_bits(code)))
+
+
+def preamble(context, title, blocks, code, files=(), kit_cells=(BUFFER,)):
+    """Title, includes, the supply of each block through its own sense source, the bench bias and the trim pins.
+
+    Vsupply feeds every block, so its current is the single-supply figure and
+    each Vsense_BLOCK gives that block's share.
+    """
+    bench_cells = context.kit_cells(list(kit_cells))
+    senses = "\n".join(f"Vsense_{block} vdd vdd_{block} 0" for block in blocks)
+    return f"""* {title}
+{context.includes(bench_cells, "benches/pad_load.spice", *files)}
+
+* Supplies, one sense source per block
 Vsupply vdd 0 {{vdd}}
+{senses}
 Vbench vbench 0 {{vdd}}
+
+* Bench bias current
 Ibias 0 ibias {{ibias}}
 Cpin ibias 0 0.25p
 
-* Static inputs through bench resistance
-Ven bias_en_src 0 {{vdd}}
-Ren bias_en_src bias_en 1k
-Vtrim0 trim0_src 0 0
-Vtrim1 trim1_src 0 0
-Vtrim2 trim2_src 0 0
-Rtrim0 trim0_src trim0 1k
-Rtrim1 trim1_src trim1 1k
-Rtrim2 trim2_src trim2 1k
+* Static trim through bench resistance
+{trim_sources(code, context.vdd)}
+"""
 
-* Timed inputs through kit buffers
-{driver("arm", "arm", pwl(arm, vdd))}
-{driver("fire", "fire", pwl(fire, vdd))}
-{driver("pol", "pol_q", pwl(polarity, vdd))}
 
-Xcore vdd 0 ibias bias_en trim0 trim1 trim2 fire arm pol_q outp outn pg_core
+def supply_vectors(blocks):
+    return ["i(vsupply)"] + [f"i(vsense_{block})" for block in blocks]
+
+
+# Pulse deck
+
+def core_deck(context, runs, name, with_gates=True):
+    """pg_core with the pad load, asleep at the operating point, then woken and fired once per transient.
+
+    runs lists (code, polarity); each transient writes NAME_codeC_POLARITY.txt.
+    """
+    vdd = context.vdd
+    saved = saved_vectors(with_gates)
+    blocks = []
+    for code, polarity in runs:
+        lines = [f"alter @vtrim{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(code_bits(code))]
+        lines += [f"alter @vpol[dc] = {polarity * vdd:g}", f"tran {MAX_STEP:.4g} {STOP:.4g}",
+                  f"wrdata {table_name(name, code, polarity)} {saved}", "destroy all"]
+        blocks.append("\n".join(lines))
+    control = "\n".join(blocks)
+    return f"""{preamble(context, "pg_core pulse bench", CORE_BLOCKS, 0, ["spice/pg_delay.spice", "spice/pg_core.spice"])}
+* Wake, arm and fire through kit buffers; pol_q is static for each transient
+{driver("en", "bias_en", pwl([(0, 0), (WAKE_AT, 1)], vdd))}
+{driver("arm", "arm", pwl([(0, 0), (ARM_AT, 1)], vdd))}
+{driver("fire", "fire", pwl([(0, 0), (FIRE_AT, 1)], vdd))}
+{driver("pol", "pol_q", "DC 0")}
+
+Xcore vdd_bias vdd_delay vdd_edge vdd_out 0 ibias bias_en trim0 trim1 trim2 fire arm pol_q outp outn pg_core
 Xpadp outp loadp pad_load
 Xpadn outn loadn pad_load
 
@@ -92,26 +141,25 @@ Xpadn outn loadn pad_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {saved_vectors(with_gates)}
-{code_lines}
+save {saved}
+{control}
 .endc
 .end
 """
 
 
+def table_name(name, code, polarity):
+    return f"{name}_code{code}_{POLARITIES[polarity]}.txt"
+
+
 def saved_vectors(with_gates=True):
-    saved = ["v(loadp)", "v(loadn)", "i(vsupply)"] + [PROBES[key] for key in ("t1", "t2", "t3")]
+    saved = ["v(loadp)", "v(loadn)"] + supply_vectors(CORE_BLOCKS) + [PROBES[key] for key in ("t1", "t2", "t3")]
     if with_gates:
         saved += [PROBES[key] for key in ("gate_a", "gate_b", "gate_c", "gate_d")]
     return " ".join(saved)
 
 
-def code_block(code, vdd, name, saved):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [f"alter @vtrim{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(bits)]
-    lines += [f"tran 1p {STOP:.4g}", f"wrdata {name}_code{code}.txt {saved}", "destroy all"]
-    return "\n".join(lines)
-
+# Measurements
 
 def spacing(time, t1, t2, t3, vdd, after):
     """Tap spacings t2 - t1 and t3 - t2 at half supply after fire rises."""
@@ -130,12 +178,17 @@ def overlap(time, gate_up, gate_down, vdd, start, stop):
     return float(both.sum() * 0.2e-12)
 
 
-def polarity_figures(table, offset, vdd, with_gates=True):
-    """Figures of the pulse fired at FIRE_AT + offset."""
+def pulse_window(table):
+    """Time and differential output from 1 ns before fire to the end of the run."""
     time = measure.column(table, "time")
     diff = measure.column(table, "v(loadp)") - measure.column(table, "v(loadn)")
-    start, stop = offset + ARM_AT, offset + UNFIRE_AT
-    part_time, part = measure.window(time, diff, start, stop)
+    return measure.window(time, diff, FIRE_AT - 1e-9, STOP)
+
+
+def pulse_figures(table, vdd, with_gates=True):
+    """Figures of the one pulse of a transient."""
+    time = measure.column(table, "time")
+    part_time, part = pulse_window(table)
     peak, low, high, width = measure.psd_peak(part_time, part)
     result = {
         "pp_mv": 1e3 * measure.peak_to_peak(part),
@@ -144,26 +197,30 @@ def polarity_figures(table, offset, vdd, with_gates=True):
         "psd_ghz": peak, "bw_ghz": width, "band_low_ghz": low, "band_high_ghz": high,
     }
     nodes = [measure.column(table, PROBES[key]) for key in ("t1", "t2", "t3")]
-    lobe1, lobe2 = spacing(time, *nodes, vdd, offset + FIRE_AT - 0.1e-9)
+    lobe1, lobe2 = spacing(time, *nodes, vdd, FIRE_AT - 0.1e-9)
     result["lobe1_ps"], result["lobe2_ps"] = 1e12 * lobe1, 1e12 * lobe2
     if with_gates:
         gates = {key: measure.column(table, PROBES[key]) for key in ("gate_a", "gate_b", "gate_c", "gate_d")}
+        start, stop = FIRE_AT - 1e-9, STOP
         result["overlap_ps"] = 1e12 * max(overlap(time, gates["gate_a"], gates["gate_b"], vdd, start, stop),
                                           overlap(time, gates["gate_c"], gates["gate_d"], vdd, start, stop))
     return result
 
 
-def search(context, name="pulse", with_gates=True):
-    """Fire both polarities at every trim code, and return the figures by code and the chosen code."""
-    blocks = "\n".join(code_block(code, context.vdd, name, saved_vectors(with_gates)) for code in CODES)
-    context.simulate(name, core_deck(context, blocks, with_gates))
+# Trim search
+
+def search(context, name="pulse", with_gates=True, codes=CODES):
+    """Fire both polarities at each code, and return the figures by code and the codes with wrong signs."""
+    codes = list(codes)
+    runs = [(code, polarity) for code in codes for polarity in POLARITIES]
+    context.simulate(name, core_deck(context, runs, name, with_gates))
     results, unusable = {}, []
-    for code in CODES:
-        table = measure.read_table(context.folder / f"{name}_code{code}.txt")
-        positive = polarity_figures(table, 0.0, context.vdd, with_gates)
-        negative = polarity_figures(table, HALF, context.vdd, with_gates)
-        say(f"code {code}: {positive['pp_mv']:.0f}/{negative['pp_mv']:.0f} mVpp, PSD peak {positive['psd_ghz']:.2f}/"
-            f"{negative['psd_ghz']:.2f} GHz, lobes {positive['lobe1_ps']:.0f}/{positive['lobe2_ps']:.0f} ps")
+    for code in codes:
+        positive, negative = (pulse_figures(measure.read_table(context.folder / table_name(name, code, polarity)),
+                                            context.vdd, with_gates) for polarity in POLARITIES)
+        say(f"{context.corner}: code {code}: {positive['pp_mv']:.0f}/{negative['pp_mv']:.0f} mVpp, PSD peak "
+            f"{positive['psd_ghz']:.3f}/{negative['psd_ghz']:.3f} GHz, lobes {positive['lobe1_ps']:.1f}/"
+            f"{positive['lobe2_ps']:.1f} and {negative['lobe1_ps']:.1f}/{negative['lobe2_ps']:.1f} ps")
 
         # Keep a code whose pulses come out with the wrong sign out of the choice
         if positive["sign"] != 1 or negative["sign"] != -1:
@@ -171,19 +228,112 @@ def search(context, name="pulse", with_gates=True):
             unusable.append(code)
             continue
         results[code] = (positive, negative)
-    figure("unusable_codes", len(unusable))
+    return results, unusable
+
+
+def chosen(results):
     if not results:
         raise BenchError("no trim code gave pulses of both signs")
-    chosen = measure.choose_code({code: (pair[0]["psd_ghz"], pair[1]["psd_ghz"]) for code, pair in results.items()})
-    return results, chosen
+    return measure.choose_code({code: (pair[0]["psd_ghz"], pair[1]["psd_ghz"]) for code, pair in results.items()})
 
 
-def report(results, chosen, with_gates=True):
+def full_search(context, name="pulse", with_gates=True):
+    """Every code, as the trim table needs."""
+    results, unusable = search(context, name, with_gates)
+    figure("unusable_codes", len(unusable))
+    return results, chosen(results)
+
+
+# Code prediction from the delay line
+
+def delay_deck(context):
+    """pg_bias, pg_delay and pg_edge once per trim code, woken from the asleep state and fired as in the pulse bench."""
+    vdd = context.vdd
+    lines = []
+    for code in CODES:
+        bits = code_bits(code)
+        lines.append(f"Xline{code} vdd vbench en_src fire_src arm t1_{code} t2_{code} t3_{code} line "
+                     f"b0={bits[0]} b1={bits[1]} b2={bits[2]}")
+    saved = " ".join(f"v(t{tap}_{code})" for code in CODES for tap in (1, 2, 3))
+    newline = "\n"
+    return f"""{preamble(context, "delay line at every trim code", (), 0, ["spice/pg_delay.spice"])}
+* One line per code: bias, delay line and tap logic, each with its own
+* bench current and enable and fire buffers
+.subckt line vdd vbench en_src fire_src arm t1 t2 t3 b0=0 b1=0 b2=0
+Iline 0 ibias {{ibias}}
+Cline ibias 0 0.25p
+Vline0 trim0 0 {{b0 * vdd}}
+Vline1 trim1 0 {{b1 * vdd}}
+Vline2 trim2 0 {{b2 * vdd}}
+Xen en_src 0 0 vbench vbench bias_en {BUFFER}
+Xfire fire_src 0 0 vbench vbench fire {BUFFER}
+Xbias vdd 0 ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
+Xdelay vdd 0 bias_en fire vbn vcn t1 t2 t3 pg_delay
+Xedge vdd 0 t1 t2 t3 arm 0 tap_a tap_b tap_c tap_d pg_edge
+.ends line
+
+* Wake, arm and fire
+Ven en_src 0 {pwl([(0, 0), (WAKE_AT, 1)], vdd)}
+Vfire fire_src 0 {pwl([(0, 0), (FIRE_AT, 1)], vdd)}
+{driver("arm", "arm", pwl([(0, 0), (ARM_AT, 1)], vdd))}
+
+{newline.join(lines)}
+
+.control
+{transient(saved, FIRE_AT + 1.5e-9, "lines.txt")}
+.endc
+.end
+"""
+
+
+def predict(context):
+    """Tap spacing (ps) at every code, and the code predicted to put the PSD peak nearest the band centre."""
+    context.simulate("lines", delay_deck(context))
+    table = measure.read_table(context.folder / "lines.txt")
+    time = measure.column(table, "time")
+    spacings = {}
+    for code in CODES:
+        taps = [measure.column(table, f"v(t{tap}_{code})") for tap in (1, 2, 3)]
+        spacings[code] = 1e12 * float(np.mean(spacing(time, *taps, context.vdd, FIRE_AT - 0.1e-9)))
+    guess = min(CODES, key=lambda code: (measure.band_distance(1e3 * PEAK_TIMES_SPACING / spacings[code]), code))
+    say(f"{context.corner}: tap spacing by code {', '.join(f'{spacings[code]:.1f}' for code in CODES)} ps; "
+        f"code {guess} predicted")
+    return spacings, guess
+
+
+def choose(context, name="search", with_gates=False):
+    """Predict the code from the delay line, then fire the codes either side until the best one lies between two tried.
+
+    The PSD peak falls monotonically with the code, so the search only walks
+    outward from a best code that sits at the end of those tried.
+    """
+    _, guess = predict(context)
+    tried = [code for code in (guess - 1, guess, guess + 1) if code in CODES]
+    results, unusable = search(context, f"{name}_confirm", with_gates, tried)
+    while True:
+        best = chosen(results)
+        step = -1 if best == min(tried) else 1 if best == max(tried) else 0
+        further = (min(tried) if step < 0 else max(tried)) + step
+        if step == 0 or further not in CODES:
+            break
+        more, bad = search(context, f"{name}_code{further}", with_gates, [further])
+        results.update(more)
+        unusable += bad
+        tried.append(further)
+    figure("predicted_code", guess)
+    say(f"{context.corner}: codes {sorted(tried)} fired, code {best} chosen")
+    return results, best
+
+
+def report(results, code, with_gates=True):
     """Print the pulse figures at the chosen code, each the worse polarity."""
-    pair = results[chosen]
-    figure("trim_code", chosen)
+    pair = results[code]
+    figure("trim_code", code)
     figure("diff_pp_mv", measure.worst((side["pp_mv"] for side in pair), largest=False))
     figure("psd_peak_ghz", measure.worst((side["psd_ghz"] for side in pair), key=measure.band_distance))
+    figure("psd_positive_ghz", pair[0]["psd_ghz"])
+    figure("psd_negative_ghz", pair[1]["psd_ghz"])
+    figure("polarity_psd_pct", 100 * (pair[1]["psd_ghz"] - pair[0]["psd_ghz"]) / pair[0]["psd_ghz"])
     figure("bw10_ghz", measure.worst((side["bw_ghz"] for side in pair), largest=False))
     figure("polarity_mismatch_pct", measure.mismatch_pct(pair[0]["peak_mv"], pair[1]["peak_mv"]))
     figure("lobe1_ps", measure.worst(side["lobe1_ps"] for side in pair))

@@ -14,7 +14,7 @@ def label(offset_ns):
 
 
 def run(context):
-    results, code = pulse.search(context, "search", with_gates=False)
+    results, code = pulse.choose(context, "search")
     vdd = context.vdd
     first = event.REQUESTS[0]
 

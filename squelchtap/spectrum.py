@@ -150,7 +150,7 @@ def run(context):
     from . import model, pulse
     from .bench import figure, say
 
-    results, chosen = pulse.search(context, "search", with_gates=False)
+    results, chosen = pulse.choose(context, "search")
     say(f"{context.corner}: trim code {chosen} chosen")
     parameters = model.characterise(context, chosen)
     table = model.run_model(context.folder, parameters, {"PULSES": PULSES, "SEED": SEED,

@@ -199,23 +199,21 @@ def test_output_figures_fail_on_swallowed_window(bridge):
 # Delay line timing
 
 def delay_table(first=120e-12, spacing1=95e-12, spacing2=105e-12, reset=300e-12, logic=200e-12, order=(1, 2, 3)):
-    """Delay deck table of two pulses, pol_q 0 then 1, with known delays."""
-    time = np.arange(0, pulse.STOP, 0.5e-12)
-    table = {"time": time, "v(fire)": np.zeros_like(time)}
-    taps = {name: np.zeros_like(time) for name in ("t1", "t2", "t3")}
-    commands = {tap: np.zeros_like(time) for tap in "abcd"}
-    for polarity, offset in ((0, 0.0), (1, pulse.HALF)):
-        fire_at, unfire_at = offset + pulse.FIRE_AT, offset + pulse.UNFIRE_AT
-        table["v(fire)"] += edge(time, fire_at) - edge(time, unfire_at)
+    """Delay deck tables of one pulse for each pol_q, with known delays."""
+    time = np.arange(0, model.DELAY_STOP, 0.5e-12)
+    tables = {}
+    for polarity in (0, 1):
+        table = {"time": time, "v(fire)": edge(time, pulse.FIRE_AT) - edge(time, model.UNFIRE_AT)}
         rises = {}
         for number, name in zip(order, ("t1", "t2", "t3")):
-            rises[name] = fire_at + first + [0, spacing1, spacing1 + spacing2][number - 1]
-            taps[name] += edge(time, rises[name]) - edge(time, unfire_at + reset)
+            rises[name] = pulse.FIRE_AT + first + [0, spacing1, spacing1 + spacing2][number - 1]
+            table[f"v({name})"] = edge(time, rises[name]) - edge(time, model.UNFIRE_AT + reset)
+        for tap in "abcd":
+            table[f"v(tap_{tap})"] = np.zeros_like(time)
         for tap, source in model.TURN_ON[polarity].items():
-            commands[tap] += edge(time, rises[source] + logic) - edge(time, offset + pulse.DISARM_AT)
-    table.update({f"v({name})": value for name, value in taps.items()})
-    table.update({f"v(tap_{tap})": value for tap, value in commands.items()})
-    return table
+            table[f"v(tap_{tap})"] = edge(time, rises[source] + logic) - edge(time, model.DISARM_AT)
+        tables[polarity] = table
+    return tables
 
 
 def test_delay_timing_of_known_line():
@@ -239,10 +237,10 @@ def test_delay_timing_rejects_taps_out_of_order():
 
 
 def test_delay_timing_rejects_missing_tap():
-    table = delay_table()
-    table["v(t3)"] = np.zeros_like(table["time"])
+    tables = delay_table()
+    tables[1]["v(t3)"] = np.zeros_like(tables[1]["time"])
     with pytest.raises(measure.MeasureError, match="crossing"):
-        model.delay_timing(table, VDD)
+        model.delay_timing(tables, VDD)
 
 
 # Model table and agreement
@@ -261,11 +259,11 @@ def test_bad_model_table_fails(name, words):
 
 
 def monocycle_table(sign=1, amplitude=0.3, sigma=40e-12):
-    """Model table with a monocycle of each polarity at the pulse bench's fire times."""
-    time = np.arange(0, pulse.STOP, 1e-12)
+    """Model table with a monocycle of each polarity at model_tb's fire times."""
+    time = np.arange(0, model.MODEL_STOP, 1e-12)
     vdiff = np.zeros_like(time)
-    for offset, polarity in ((0.0, sign), (pulse.HALF, -sign)):
-        x = (time - offset - pulse.FIRE_AT - 0.5e-9) / sigma
+    for offset, polarity in ((0.0, sign), (model.MODEL_HALF, -sign)):
+        x = (time - offset - model.MODEL_FIRE - 0.5e-9) / sigma
         vdiff += -polarity * amplitude * x * np.exp(-x * x / 2)
     return {"time": time, "vdiff": vdiff}
 
