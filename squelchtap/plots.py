@@ -17,7 +17,7 @@ from . import pulse as pulse_bench  # noqa: E402
 from . import event as event_bench  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CODE_LINE = re.compile(r"^code (\d): (\d+)/(\d+) mVpp, PSD peak ([\d.]+)/([\d.]+) GHz")
+CODE_LINE = re.compile(r"^(?:\w+: )?code (\d): (\d+)/(\d+) mVpp, PSD peak ([\d.]+)/([\d.]+) GHz")
 SLOW_CORNER = "ss_cold"
 
 
@@ -47,10 +47,8 @@ def trim_table(run, corner):
 def positive_pulse(run, corner):
     """The positive pulse at the chosen code, centred on its largest lobe."""
     code = chosen_code(run, corner)
-    table = measure.read_table(run / "spec/pulse" / corner / f"pulse_code{code}.txt")
-    time = measure.column(table, "time")
-    diff = measure.column(table, "v(loadp)") - measure.column(table, "v(loadn)")
-    return code, *measure.window(time, diff, pulse_bench.ARM_AT, pulse_bench.UNFIRE_AT)
+    table = measure.read_table(run / "spec/pulse" / corner / pulse_bench.table_name("pulse", code, 0))
+    return code, *pulse_bench.pulse_window(table)
 
 
 def save(figure, target):
@@ -115,9 +113,13 @@ def trim(run, target, caption):
 
 
 def wake(run, target, caption):
-    table = measure.read_table(run / "spec/event" / SLOW_CORNER / "event.txt")
+    folder = run / "spec/event" / SLOW_CORNER
+    table = measure.read_table(folder / "event.txt")
     time = measure.column(table, "time")
-    start = event_bench.REQUESTS[0][0] - 2e-9
+    found = re.search(r"^request_phase_ns = ([-\d.eE+]+)", (folder / "command.log").read_text(), re.M)
+    if not found:
+        raise measure.MeasureError(f"{folder}/command.log: no request_phase_ns line")
+    start = event_bench.requests_at(1e-9 * float(found[1]))[0][0] - 2e-9
     stop = start + 24e-9
     part_time, diff = measure.window(time, measure.column(table, "v(loadp)") - measure.column(table, "v(loadn)"),
                                      start, stop)

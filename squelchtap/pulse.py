@@ -24,9 +24,10 @@ STOP = FIRE_AT + 3e-9
 # code 3), less than the 5 MHz resolution of the PSD peak's grid.
 MAX_STEP = 5e-12
 
-# Stage delay that puts the PSD peak at the band centre. Over every code and
-# corner the trim tables give a PSD peak times tap spacing of 0.378 to 0.412.
-PEAK_TIMES_SPACING = 0.395
+# PSD peak times the mean tap spacing of the delay lines alone, which sets the
+# predicted code (0.385 and 0.386 at codes 3 and 4 at tt, pulse bench and
+# delay lines of one schematic run); the codes either side are fired anyway
+PEAK_TIMES_SPACING = 0.386
 
 # Core probes, as named in pg_core and pg_output
 PROBES = {
@@ -88,7 +89,7 @@ def preamble(context, title, blocks, code, files=(), kit_cells=(BUFFER,)):
     each Vsense_BLOCK gives that block's share.
     """
     bench_cells = context.kit_cells(list(kit_cells))
-    senses = "\n".join(f"Vsense_{block} vdd vdd_{block} 0" for block in blocks)
+    senses = "\n".join(f"Vsense_{block} vdd_{block} vdd 0" for block in blocks)
     return f"""* {title}
 {context.includes(bench_cells, "benches/pad_load.spice", *files)}
 
