@@ -66,10 +66,10 @@ signoff: build
 
 check: build test signoff
 
-# Run one event at typical and plot it
+# Run one event at typical at the datasheet's trim code, and plot it
 demo: build
-	signoff sim $(CONFIG) event --corner tt --out build/demo/run
-	$(PYTHON) -m squelchtap.plot event build/demo/event.png --source build/demo/run/spec/event/tt/event.txt
+	signoff sim benches/demo.toml demo --corner tt --samples 0 --out build/demo/run
+	$(PYTHON) -m squelchtap.plot event build/demo/event.png --source build/demo/run/spec/demo/tt/event.txt
 
 # Sweep the request phase over one clock period at ss_cold (outside CI)
 phase: build

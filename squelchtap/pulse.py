@@ -217,8 +217,9 @@ def search(context, name="pulse", with_gates=True, codes=CODES):
     context.simulate(name, core_deck(context, runs, name, with_gates))
     results, unusable = {}, []
     for code in codes:
-        positive, negative = (pulse_figures(measure.read_table(context.folder / table_name(name, code, polarity)),
-                                            context.vdd, with_gates) for polarity in POLARITIES)
+        paths = [context.folder / table_name(name, code, polarity) for polarity in POLARITIES]
+        positive, negative = (dict(pulse_figures(measure.read_table(path), context.vdd, with_gates), table=path)
+                              for path in paths)
         say(f"{context.corner}: code {code}: {positive['pp_mv']:.0f}/{negative['pp_mv']:.0f} mVpp, PSD peak "
             f"{positive['psd_ghz']:.3f}/{negative['psd_ghz']:.3f} GHz, lobes {positive['lobe1_ps']:.1f}/"
             f"{positive['lobe2_ps']:.1f} and {negative['lobe1_ps']:.1f}/{negative['lobe2_ps']:.1f} ps")

@@ -161,6 +161,21 @@ def run(context):
     positives = sum(1 for polarity, _ in train if polarity == 0)
     say(f"{context.corner}: {PULSES} pulses, {positives} positive, seed {SEED}")
 
+    # Mask margin of the transistor pulses at the chosen code, each polarity
+    # alone and both in equal shares
+    from . import measure
+    transistor = {}
+    for side, name in zip(results[chosen], ("positive", "negative")):
+        part_time, part = pulse.pulse_window(measure.read_table(side["table"]))
+        transistor[name] = measure.uniform(part_time, part - part[0], SAMPLE)[1]
+    for name, pulses in (("positive", [transistor["positive"]] * 2), ("negative", [transistor["negative"]] * 2),
+                         ("both", list(transistor.values()))):
+        core_freq, core_psd = average_psd(pulses, SAMPLE, RATE)
+        core_margin, core_where = margins(core_freq, core_psd)
+        say(f"{context.corner}: transistor pulses, {name}: least mask margin {core_margin:.1f} dB at "
+            f"{core_where / 1e9:.3f} GHz")
+        figure(f"core_mask_margin_{name}_db", core_margin)
+
     freq, psd = average_psd(records, SAMPLE, RATE)
     margin, where = margins(freq, psd)
     peak_freq, low, high = band_edges(freq, psd)
