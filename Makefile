@@ -71,9 +71,10 @@ demo: build
 	signoff sim $(CONFIG) event --corner tt --out build/demo/run
 	$(PYTHON) -m squelchtap.plot event build/demo/event.png --source build/demo/run/spec/event/tt/event.txt
 
-# Sweep the request phase over one clock period at ss_cold (outside CI)
+# Find the runt cutoff and sweep the request phase around it at every corner,
+# three corners at a time (outside CI)
 phase: build
-	signoff sim $(CONFIG) phase --corner ss_cold --samples 0 --out build/phase
+	signoff sim $(CONFIG) phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3 --out build/phase
 
 # Place and route the sequencer into build/flow for a look (outside CI); the
 # seq_flow bench of the sign-off runs the same script

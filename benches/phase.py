@@ -1,4 +1,4 @@
-"""Phase bench: request time swept over one clock period on the whole circuit"""
+"""Phase bench: runt cutoff and request sweep on the whole circuit"""
 
 import sys
 from pathlib import Path
