@@ -29,18 +29,21 @@ def views(folder):
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no cell netlist to name the views from")
-    extracted, schematic = [], []
+    extracted, schematic, logic = [], [], []
     for line in path.read_text().splitlines():
         words = line[1:].strip().split(",") if line.startswith("* ") else []
+        name = words[0].strip() if words else ""
         if len(words) == 2 and "extracted" in words[1]:
-            extracted.append(words[0].strip())
-        elif len(words) == 1 and words[0] and " " not in words[0].strip() and words[0].strip() != "sequencer":
-            schematic.append(words[0].strip())
+            extracted.append(name)
+        elif len(words) == 1 and name and " " not in name:
+            (logic if name == "sequencer" else schematic).append(name)
     parts = []
     if extracted:
         parts.append(f"{', '.join(extracted)} extracted")
     if schematic:
         parts.append(f"{', '.join(schematic)} schematic")
+    if logic:
+        parts.append("sequencer synthesized")
     return "; ".join(parts) or "no cells named"
 
 
