@@ -6,7 +6,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pg_bias pg_delay_stage pg_edge pg_driver pg_bridge
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/squelchtap.toml
-OUTPUT_CONFIG := signoff/pg_output.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PICTURE := doc/plots_pg_output_layout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -57,11 +56,13 @@ plots: picture
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even if the first one fails
+# Every configuration runs even if an earlier one fails; the drawn blocks
+# come first, since their runs are short
+CONFIGS := $(filter-out signoff/$(notdir $(CONFIG)),$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) $(CONFIG)
+
 signoff: build
 	status=0; \
-	signoff run $(OUTPUT_CONFIG) || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
 check: build test signoff
