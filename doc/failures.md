@@ -117,3 +117,11 @@ In the first routed flow the clock gate and the busy and bias_en gates had their
 ## Sequencer testbench that never reset
 
 The first sequencer testbench declared rst_n low from time zero, so no falling edge reached the flops and every output stayed unknown. rst_n now starts unknown and falls after 250 ps. A run with the planted sequencer slip then hung on a wait for fire to fall, so every wait inside a case has a time-out.
+
+## Pulse bench fired from a state the product never reaches
+
+The first pulse bench held bias_en high and fired the negative pulse 5 ns after the positive one. vcn was still 160 mV above its settled value at the second fire, so the negative pulse ran faster: at ff_hot and code 6 the trim table gave 3.69 GHz positive and 4.18 GHz negative, and the whole circuit's events at that code peaked at 3.52 to 3.55 GHz. The trim table, the chosen codes and the polarity figures described the bench. Each polarity now fires in its own transient from the asleep operating point, with bias_en, arm and fire at the sequencer's shortest interval (pulse bench, schematic delay line and bias, extracted pg_output). The two polarities now agree within 0.13% in PSD peak at tt, ss_cold and ff_hot, and ff_hot chooses code 4 (3.935 and 3.930 GHz) where it chose code 6.
+
+## Wake timed at the fast request phase
+
+The event bench requested 0.8 ns after a clock edge, the runt cutoff that the phase sweep had found at ss_cold. At tt the cutoff lies at 1.296 ns (event bench, bisection on short runs), so that request was taken by the opening runt and the bench timed the fastest wake (12.4 ns) instead of the slowest (15.88 ns at tt). The event bench now finds the cutoff at its own corner and requests 20 ps past it.
