@@ -287,3 +287,59 @@ proc ring_ties {dev edge} {
         mcon [expr {$start + $i * 0.5}] $level
     }
 }
+
+# Turn a placed device upside down about its centre, which moves each
+# terminal's metal1 to the other half of its stripes
+proc flip_vertical {name} {
+    select cell $name
+    upsidedown
+    select clear
+}
+
+# Place a kit device as rows of equal fingers inside one guard ring, and
+# return its geometry with the centre level of each row. The generator
+# stacks the rows at a row's height plus the poly spacing, 0.21 um.
+proc device_array {name model total fingers rows u y {length 0.15}} {
+    set width [expr {double($total) / $fingers / $rows}]
+    set type [expr {[string match nfet* $model] ? "n" : "p"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $width l $length nf $fingers m $rows guard 1 viadrn 100 viasrc 100]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid [expr {$::side * [leg_u $u]}]]um [grid $y]um
+    identify $name
+
+    set row_pitch [expr {$width + 0.88 + 0.21}]
+    set levels {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend levels [expr {$y + ($i - ($rows - 1) / 2.0) * $row_pitch}]
+    }
+    set pitch [finger_pitch $length]
+    set stripes {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend stripes [expr {$u + ($i - $fingers / 2.0) * $pitch}]
+    }
+    set ring_y [expr {($rows - 1) * $row_pitch / 2.0 + $width / 2.0 + ($type eq "n" ? 0.87 : 0.915)}]
+
+    # Check the stacking against the generator's own bounding box
+    select cell $name
+    set drawn [expr {([lindex [box values] 3] - [lindex [box values] 1]) * 0.005}]
+    select clear
+    if {abs($drawn - 2 * ($ring_y + 0.18)) > 0.011} {
+        error "device_array: $name is [format %.3f $drawn] um high, not [format %.3f [expr {2 * ($ring_y + 0.18)}]]"
+    }
+    return [dict create u $u y $y w $width l $length nf $fingers type $type stripes $stripes \
+        levels $levels ring_u [expr {$fingers * $pitch / 2.0 + 0.655}] ring_y $ring_y \
+        pad [expr {$width / 2.0 + ($type eq "n" ? 0.275 : 0.32)}] \
+        pad_span [expr {($fingers - 1) * $pitch / 2.0 + 0.145}]]
+}
+
+# Draw a MIM capacitor from its lower left corner, with the bottom plate
+# 0.2 um around the top
+proc mim_plate {x0 y0 side} {
+    set x1 [expr {$x0 + $side}]
+    set y1 [expr {$y0 + $side}]
+    rect mimcap $x0 $y0 $x1 $y1
+    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect metal4 [expr {$x0 + 0.195}] [expr {$y0 + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
+    rect metal3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+}

@@ -20,10 +20,4 @@ XMheader vdd_sw enable_b vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=48 nf=12 a
 * Local reservoir, so the pull-ups that switch in one pulse droop vdd_sw little
 XCdecouple vdd_sw vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
 
-* Estimated wire loads, stage to stage about 10 um
-Cwt1 t1 vss 1f
-Cwt2 t2 vss 1f
-Cwt3 t3 vss 1f
-Cwspare spare vss 1f
-Cwsw vdd_sw vss 4f
 .ends pg_delay
