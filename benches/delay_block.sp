@@ -54,5 +54,11 @@ let vbn_mv = vbn_fire * 1e3
 let vcn_mv = vcn_fire * 1e3
 echo "vbn_mv = $&vbn_mv"
 echo "vcn_mv = $&vcn_mv"
+meas tran vbn_settled find v(vbn) at=31n
+meas tran vcn_settled find v(vcn) at=31n
+let vbn_settled_mv = vbn_settled * 1e3
+let vcn_settled_mv = vcn_settled * 1e3
+echo "vbn_settled_mv = $&vbn_settled_mv"
+echo "vcn_settled_mv = $&vcn_settled_mv"
 .endc
 .end

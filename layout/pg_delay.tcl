@@ -23,9 +23,20 @@ set reservoir_side 23
 # Load the shared device and via procedures
 source [file join [file dirname [info script]] devices.tcl]
 
-# Stand pfets on the vdd rail and hang nfets from the vss rail
+# Stand pfets on the vdd rail and hang nfets from the vss rail; a short
+# device that only feeds the channel may hug the channel instead
 proc pfet_y {size} {return [expr {$::p_ring_bottom + [size_width $size] / 2.0 + 0.915}]}
 proc nfet_y {size} {return [expr {$::n_ring_top - [size_width $size] / 2.0 - 0.87}]}
+proc pfet_high_y {size} {return [expr {$::p_row_top - 0.18 - [size_width $size] / 2.0 - 0.915}]}
+proc nfet_low_y {size} {return [expr {$::n_row_bottom + 0.18 + [size_width $size] / 2.0 + 0.87}]}
+
+# Reach a rail from the far edge of a guard ring that does not touch it
+proc ring_to_rail {dev edge rail} {
+    set u [dict get $dev u]
+    set level [ring_edge $dev $edge]
+    ring_ties $dev $edge
+    rect metal1 [expr {$u - 0.3}] [expr {min($level, $rail)}] [expr {$u + 0.3}] [expr {max($level, $rail)}]
+}
 
 # Draw one gate bar of a device, reaching out to a spine. The bar is as high
 # as the generator's contact pads, so that a spine meets it without a notch.
@@ -93,16 +104,16 @@ foreach size [list $cascode_size $switch_size $reserve_size $restore_n_size $ena
 }
 set p_row_top [expr {$p_ring_bottom + $tallest_p + 1.83 + 0.18}]
 set channel_bottom [expr {$p_row_top + 0.3}]
-set track_level [expr {$channel_bottom + 0.9}]
-set channel_top [expr {$channel_bottom + 1.8}]
+set track_level [expr {$channel_bottom + 0.6}]
+set channel_top [expr {$channel_bottom + 1.2}]
 set n_row_bottom [expr {$channel_top + 0.3}]
 set n_ring_top [expr {$n_row_bottom + 0.18 + $tallest_n + 1.74}]
 set vss_via [expr {$n_ring_top + 0.3}]
 set array_bottom [expr {$n_ring_top + 3.6}]
 set array_top [expr {$array_bottom + 2 * $source_ring_y}]
 set cell_top [expr {$array_top + 0.8}]
-set bus_bottom [expr {$p_ring_bottom + 0.6}]
-set bus_top [expr {$p_ring_bottom + 2.3}]
+set bus_bottom [expr {$vdd_via - 0.3}]
+set bus_top [expr {$p_ring_bottom + 0.2}]
 
 # Draw one delay stage: in enters on the channel track from the left and
 # out leaves on the link at the right edge, where the next stage's track
@@ -125,7 +136,7 @@ proc draw_stage {} {
     set cascode [device cascode nfet_01v8_lvt {*}$::cascode_size \
         [expr {$cascode_left + $cascode_half}] [nfet_y $::cascode_size]]
     set restore_n_u [expr {$cascode_left + 2 * $cascode_half + [size_half $::restore_n_size]}]
-    set restore_n [device restore_n nfet_01v8 {*}$::restore_n_size $restore_n_u [nfet_y $::restore_n_size]]
+    set restore_n [device restore_n nfet_01v8 {*}$::restore_n_size $restore_n_u [nfet_low_y $::restore_n_size]]
 
     # Turn the switch over so that its drain meets the cascode source on the
     # rail side and its source comes down to the channel
@@ -137,7 +148,7 @@ proc draw_stage {} {
     set reset_u [expr {$restore_p_u - [size_half $::restore_p_size] - [size_half $::reset_size]}]
     set reset [device reset pfet_01v8 {*}$::reset_size $reset_u [pfet_y $::reset_size]]
     set precharge_u [expr {$reset_u - [size_half $::reset_size] - [size_half $::precharge_size]}]
-    set precharge [device precharge pfet_01v8 {*}$::precharge_size $precharge_u [pfet_y $::precharge_size]]
+    set precharge [device precharge pfet_01v8 {*}$::precharge_size $precharge_u [pfet_high_y $::precharge_size]]
 
     # Place the source array above the bias band
     set array_u [expr {$width / 2.0}]
@@ -161,19 +172,23 @@ proc draw_stage {} {
     pad_cover $restore_n [top_bar $restore_n]
     track [expr {$out_link - $width}] $in_spine
 
-    # Join upper over the rail side of the switch and cascode, and bring the
-    # precharge drain and the reserve gate to it
-    set switch_band [strap $switch d upper]
-    strap $cascode s upper
+    # Join upper on one thin bar across the rail ends of the switch drain and
+    # cascode source stripes, and bring the precharge drain and the reserve
+    # gate to it; a full strap here would load upper with its neighbours
+    set upper_level [expr {$::n_ring_top - 0.87 - 0.16}]
     set upper_riser [expr {$switch_left + 2 * $switch_half}]
     set reserve_via [expr {$switch_left + 0.52}]
-    rect metal2 [expr {$reserve_via - 0.13}] [lindex $switch_band 0] \
-        [expr {[lindex [dict get $cascode stripes] end] + 0.16}] [lindex $switch_band 1]
+    set upper_stripes [concat [stripes_of $switch d] [stripes_of $cascode s]]
+    foreach stripe $upper_stripes {
+        via1 $stripe $upper_level
+    }
+    bar $upper_stripes $upper_level $reserve_via
     drains_to $precharge d upper $::channel_bottom $upper_riser
-    stub $upper_riser [expr {$::channel_bottom - 0.16}] [expr {[lindex $switch_band 0] + 0.2}]
+    stub $upper_riser [expr {$::channel_bottom - 0.16}] $upper_level
     set reserve_gate [bottom_bar $reserve]
     gate_bar $reserve $reserve_gate $reserve_via
     via1 $reserve_via $reserve_gate
+    stub $reserve_via $reserve_gate $upper_level
 
     # Tie the reserve's own diffusions to the rail
     foreach terminal {s d} {
@@ -190,7 +205,7 @@ proc draw_stage {} {
     via1 $mid_link $::channel_bottom
     via1 $mid_link $::channel_top
     rect metal1 [expr {$mid_link - 0.13}] $::channel_bottom [expr {$mid_link + 0.13}] $::channel_top
-    set restore_spine $restore_n_u
+    set restore_spine [expr {$restore_n_u - 0.22}]
     gate_pair $restore_p [expr {$restore_p_u - [size_half $::restore_p_size] + 0.265}]
     gate_bar $restore_p [top_bar $restore_p] $restore_spine
     gate_bar $restore_n [bottom_bar $restore_n] $restore_spine
@@ -210,12 +225,12 @@ proc draw_stage {} {
         foreach stripe [stripe_stubs $dev s lower $::vdd_via] {
             via1 $stripe $::vdd_via
         }
-        ring_ties $dev bottom
     }
-    set band [strap $restore_p s lower]
-    foreach stripe [stripes_of $restore_p d] {
-        via2 $stripe [expr {[lindex $band 0] + 0.3}]
-        via2 $stripe [expr {[lindex $band 0] + 0.9}]
+    ring_ties $reset bottom
+    ring_to_rail $precharge bottom $::p_ring_bottom
+    set bus_level [expr {($::bus_bottom + $::bus_top) / 2.0}]
+    foreach stripe [stripe_stubs $restore_p s lower $bus_level] {
+        via2 $stripe $bus_level
     }
     ring_ties $restore_p bottom
 
@@ -223,9 +238,10 @@ proc draw_stage {} {
     foreach stripe [stripe_stubs $restore_n s upper $::vss_via] {
         via1 $stripe $::vss_via
     }
-    foreach dev [list $reserve $switch $cascode $restore_n] {
+    foreach dev [list $reserve $switch $cascode] {
         ring_ties $dev top
     }
+    ring_to_rail $restore_n top $::n_ring_top
 
     # Bring the switch source down to the channel and up to the source array
     set source_riser $switch_left
@@ -271,7 +287,7 @@ proc draw_stage {} {
     }
     spine $gate_spine [expr {$first_row - $pad}] [expr {$last_row + $pad}]
 
-    # Draw the rails, the bias band and the switched supply bus
+    # Draw the rails, the bias band and the switched supply bus over the vdd rail
     rect metal1 0 [expr {$::vdd_via - 0.3}] $width [expr {$::p_ring_bottom + 0.2}]
     rect metal1 0 [expr {$::n_ring_top - 0.2}] $width [expr {$::array_bottom + 0.2}]
     rect metal1 0 [expr {$::array_top - 0.2}] $width $::cell_top
@@ -413,7 +429,7 @@ foreach index {0 1 2} {
     via2 $tap $track_level
     rect metal3 [expr {$tap - 0.2}] [expr {$track_level - 0.8}] [expr {$tap + 0.2}] [expr {$track_level + 0.19}]
     via3 $tap [expr {$track_level - 0.6}]
-    rect metal4 [expr {$tap - 0.2}] 0 [expr {$tap + 0.2}] [expr {$track_level - 0.4}]
+    rect metal4 [expr {$tap - 0.15}] 0 [expr {$tap + 0.15}] [expr {$track_level - 0.4}]
     label_at t[expr {$index + 1}] metal4 $tap 0.3 1
 }
 
