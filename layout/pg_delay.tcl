@@ -35,7 +35,8 @@ proc ring_to_rail {dev edge rail} {
     set u [dict get $dev u]
     set level [ring_edge $dev $edge]
     ring_ties $dev $edge
-    rect metal1 [expr {$u - 0.3}] [expr {min($level, $rail)}] [expr {$u + 0.3}] [expr {max($level, $rail)}]
+    set reach [expr {[dict get $dev ring_u] - 0.1}]
+    rect metal1 [expr {$u - $reach}] [expr {min($level, $rail) - 0.115}] [expr {$u + $reach}] [expr {max($level, $rail) + 0.115}]
 }
 
 # Draw one gate bar of a device, reaching out to a spine. The bar is as high
@@ -175,7 +176,7 @@ proc draw_stage {} {
     # Join upper on one thin bar across the rail ends of the switch drain and
     # cascode source stripes, and bring the precharge drain and the reserve
     # gate to it; a full strap here would load upper with its neighbours
-    set upper_level [expr {$::n_ring_top - 0.87 - 0.16}]
+    set upper_level [expr {$::n_ring_top - 0.87 - 0.26}]
     set upper_riser [expr {$switch_left + 2 * $switch_half}]
     set reserve_via [expr {$switch_left + 0.52}]
     set upper_stripes [concat [stripes_of $switch d] [stripes_of $cascode s]]
