@@ -62,19 +62,27 @@ The switched supply droops by 9.97% at ff_hot_high_rc during the pulse, at the e
 
 ## Request phase
 
-A request that comes just after a rising clock edge reaches the synchronizer through the opening runt of the clock gate, while one a little later misses that edge and waits a whole clock period more. The phase bench (`make phase`, which runs `signoff sim signoff/squelchtap.toml phase --corner ss_cold --samples 0`) sends one request at each of 36 times over one 4 ns clock period at ss_cold, on the design as signed off, at its chosen code 0.
+A request that comes shortly after a rising clock edge reaches the synchronizer through the opening runt of the clock gate. A request later than the runt cutoff is missed by that edge and waits a whole clock period more, so the wake is slowest for a request just past the cutoff.
 
-| Request after the clock rising edge | Request to fire | Request to first lobe peak |
-|---|---|---|
-| 0.006 ns | 13.01 ns | 13.94 ns |
-| 0.406 ns | 12.61 ns | 13.54 ns |
-| 0.786 ns (last one taken by the runt) | 12.23 ns | 13.16 ns |
-| 0.806 ns (first one missed) | 16.21 ns | 17.14 ns |
-| 1.506 ns | 15.51 ns | 16.44 ns |
-| 2.506 ns | 14.51 ns | 15.44 ns |
-| 3.606 ns | 13.41 ns | 14.34 ns |
+`phase.runt_cutoff` finds the cutoff at a corner by bisecting the request time between 0.2 and 1.9 ns after a rising edge of the bench clock at its source. Each short run of the whole circuit requests 10 ns into the run, 4 ns after reset, and stops 3 ns after the next clock edge. There run is high if the runt took the request, and low with sync high if the runt missed it. Any other state fails the search. Judging one gated edge after the runt gives a metastable sync most of a clock period to resolve. Eleven runs give the cutoff to within 3.3 ps, and `phase.request_phase` puts the event bench's first request 20 ps after it.
 
-The slowest phase is 0.8 ns after the edge, with 17.14 ns from request to the first lobe peak, 2.86 ns inside the specification's 20 ns. The margin is over 2 ns, so the sequence was not shortened, and the event bench places its first accepted request at this phase at every corner. Every one of the 36 pulses had the requested sign (`phase.wrong_sign_pulses` = 0). The sweep was run at ss_cold only. At the corners where the event bench gives about 12.2 to 12.9 ns, the runt still takes a request 0.8 ns after the edge, so there the bench times a fast phase. The slow phase at those corners, about one clock period later, was not run; it comes to about 16.5 ns if it adds one period as at ss_cold.
+The short runs must keep the time step of the event deck (10 ps). With the step capped at 50 ps instead, the flag and gate-enable edges moved by 10 to 30 ps and the cutoff at tt came 40 ps earlier, more than the 20 ps offset.
+
+You can run the search and the sweep at all five corners with `make phase`, which runs `signoff sim signoff/squelchtap.toml phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`. At each corner the phase bench chooses its trim code, finds the cutoff, and then runs whole events at its chosen code with the request 0, 0.5, 1.0 up to 3.5 ns after the edge and at both ends of the cutoff bracket, at the event bench's own clock edge. The figures below come from the run of `make phase` on commit 9e48758. pg_output was simulated as its extracted netlist, pg_bias, pg_delay and pg_edge as schematics with estimated wire loads, and the sequencer as its synthesized netlist. The wake runs from req crossing vdd/2 to the first lobe peak.
+
+| Corner | Trim code | Runt cutoff | Wake at the slow phase | Fastest wake | Event bench request |
+|---|---|---|---|---|---|
+| tt | 4 | 1.296 ns | 15.88 ns | 11.91 ns | 1.316 ns |
+| ss_cold | 0 | 0.798 ns | 17.12 ns | 13.15 ns | 0.818 ns |
+| ss_hot | 0 | 0.927 ns | 16.77 ns | 12.80 ns | 0.947 ns |
+| ff_cold | 2 | 1.455 ns | 15.52 ns | 11.55 ns | 1.475 ns |
+| ff_hot | 6 | 1.425 ns | 15.58 ns | 11.62 ns | 1.445 ns |
+
+The cutoff is the earliest request time that the search found to miss the runt, and the event bench request is the cutoff plus 20 ps. At every corner the slowest wake of the sweep is the one at the event bench request, and the fastest is the last request that the runt still took, 3.96 to 3.97 ns earlier. So the short runs and the whole events agree on the cutoff. The slowest wake is 17.12 ns at ss_cold, 2.88 ns inside the specification's 20 ns limit. Every pulse had the requested sign (`phase.wrong_sign_pulses` = 0 at every corner).
+
+The cutoff comes later at the fast corners, because the request flag and the gate enable switch sooner while the clock's high time stays the same. A request 0.8 ns after the edge, where the event bench used to request, is still taken by the runt at tt, ss_hot, ff_cold and ff_hot, and lies 2 ps past the cutoff at ss_cold.
+
+The search took 194 to 237 s of CPU per corner in this run, with 11 short runs of 13 to 29 s each and three corners running at once. The whole run took 33 minutes.
 
 ## Request just after busy falls
 
