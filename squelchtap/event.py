@@ -7,8 +7,9 @@ from .bench import BenchError, figure, say
 
 PERIOD = 4e-9
 FIRST_EDGE = 2e-9
-# Request phase after a rising clock edge at the source, used until the bench
-# has found the runt cutoff at its own corner
+# Request phase after a rising clock edge at the source, for runs that do not
+# look for the runt cutoff (the demo); the event bench requests just past the
+# cutoff at its own corner
 PHASE = 0.8e-9
 RESET_OFF = 6e-9
 ASLEEP = 100e-9

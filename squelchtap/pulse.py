@@ -13,10 +13,12 @@ CORE_BLOCKS = ("bias", "delay", "edge", "out")
 
 # Product timing from the asleep state (s). bias_en rises, and arm and fire
 # follow at the sequencer's shortest interval, gated edges 2 and 3 after a
-# request whose opening runt the synchronizer takes.
+# request whose opening runt the synchronizer takes. The latest runt cutoff,
+# 1.455 ns after a clock edge at ff_cold (phase sweep), puts fire 10.55 ns
+# after the request and about 10.3 ns after bias_en.
 WAKE_AT = 0.5e-9
-ARM_AT = WAKE_AT + 7e-9
-FIRE_AT = WAKE_AT + 11e-9
+ARM_AT = WAKE_AT + 6.3e-9
+FIRE_AT = WAKE_AT + 10.3e-9
 STOP = FIRE_AT + 3e-9
 
 # Largest time step of a pulse transient. Against a 1 ps cap, 5 ps runs 4.7
