@@ -17,7 +17,7 @@ all: build
 
 build: $(LEAF_NETLISTS) build/seq/sequencer.spice layout
 
-LAYOUTS := pg_output
+LAYOUTS := pg_output pg_bias
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
