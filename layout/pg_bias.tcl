@@ -2,9 +2,10 @@
 
 source [file join [file dirname [info script]] devices.tcl]
 
-# Set the unit row: one 0.5/0.5 um nfet per place, each named with the nets
-# on its left and right contacts; a vbn contact goes up to the gate bar
+# Set the unit row. Each place holds one 0.5/0.5 um nfet with the nets of
+# its left and right contacts, and a vbn contact goes up to the gate bar.
 set unit_pitch 1.4
+set bar_via 0.58
 set reference_units {
     dummy       {vss vss}
     ref_trim0_1 {vbn net2}
@@ -38,12 +39,12 @@ foreach part [concat $replica_half [lreverse $replica_half]] {
 }
 set units [concat $reference_units $sink_units $replica_units {dummy {vss vss}}]
 
-# Set the channel rows; rows 0 to 7 take the nets that reach the unit row
+# Set the channel rows, with the nets that reach the unit row on rows 0 to 7
 set rows {
     net2 0 net3 1 net4 2 net6 3 net1 4 net5 5 net7 6 net8 7
     net10 0 sink 1 net9 4 net11 5 net12 6 net13 7
     replica 3 net17 4 net18 5 net19 6 net20 2
-    vbn 8 trim0 9 trim1 10 trim2 11 vdd 12 bias_en 13 vcn 14 vcp 15
+    vbn 8 trim0 9 trim1 10 vcn 11 trim2 12 vcp 13 vdd 14 bias_en 15
     net14 16 net15 16 net16 16 enable_b 16
 }
 set row_count 17
@@ -97,15 +98,19 @@ load pg_bias
 puts "pg_bias: drawing the unit row"
 
 # Place the units and tie each contact up to the gate bar or down to its row
+# The unit has a gate contact at the top only, which keeps the drain stubs
+# clear of gate metal below. The generator then centres the cell between
+# the contact and the bottom poly end, so the unit is placed 0.155 um higher
+# to keep its channel on the row's centre line.
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 0.5 l 0.5 nf 1 guard 0 viadrn 100 viasrc 100]
+    w 0.5 l 0.5 nf 1 guard 0 viadrn 100 viasrc 100 topc 1 botc 0]
 set count 0
 set gate_spans {}
 set span_start ""
 foreach {name nets} $units {
     set x [expr {$count * $unit_pitch}]
     box values 0 0 0 0
-    getcell $unit child 0 0 parent [grid $x]um 0um
+    getcell $unit child 0 0 parent [grid $x]um 0.155um
     identify ${name}_$count
     if {$name eq "dummy"} {
         rect metal1 [expr {$x - 0.51}] -0.25 [expr {$x + 0.51}] 1.0
@@ -117,8 +122,8 @@ foreach {name nets} $units {
             set stripe [expr {$x + $sign * 0.395}]
             via1 $stripe 0
             if {$net eq "vbn"} {
-                stub $stripe 0 0.58
-                via1 $stripe 0.58
+                stub $stripe 0 $bar_via
+                via1 $stripe $bar_via
                 continue
             }
 
@@ -143,13 +148,13 @@ foreach span $gate_spans {
 }
 set bridge_left [lindex $gate_spans 0 1]
 set bridge_right [lindex $gate_spans 1 0]
-via1 $bridge_left 0.58
-via1 $bridge_right 0.58
-rect metal2 $bridge_left 0.45 $bridge_right 0.71
+via1 $bridge_left $bar_via
+via1 $bridge_right $bar_via
+rect metal2 $bridge_left [expr {$bar_via - 0.13}] $bridge_right [expr {$bar_via + 0.13}]
 
 # Bring vbn down to its row over the inner dummy
 set vbn_drop [expr {($bridge_left + $bridge_right) / 2.0}]
-stub $vbn_drop 0.45 [row_y vbn]
+stub $vbn_drop [expr {$bar_via - 0.13}] [row_y vbn]
 via1 $vbn_drop [row_y vbn]
 note_stub vbn $vbn_drop 0 [row_y vbn]
 note_point vbn $vbn_drop
@@ -205,12 +210,11 @@ foreach {name model width length left right gate gap} $devices {
         if {$place < $count} {set u [expr {$place * $unit_pitch - $sign * $offset}]}
     }
     set edge [expr {$u + $half}]
-    set edge [expr {$u + $half}]
     set type [expr {[string match nfet* $model] ? "n" : "p"}]
     set ring_offset [expr {$type eq "n" ? 0.785 : 0.83}]
     set y [expr {$rail_y - $width / 2.0 - $ring_offset}]
     set dev [device $name $model $width 1 $u $y $length]
-    puts "pg_bias: $name at [format %.3f $u]"
+    puts "pg_bias: placed $name at [format %.3f $u] um"
 
     # Choose the half of each contact that carries metal1
     set covered [expr {$width >= 1.0}]
