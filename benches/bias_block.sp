@@ -56,8 +56,8 @@ let half = vsupply / 2
 meas tran release when v(bias_en)=half rise=1
 let settle_worst = 0
 
-* Settle into a 2% band around the awake current; a run that ends outside
-* the band prints no figure, so the row fails
+* Settling into a 2% band around the awake current. A run that ends outside
+* the band prints no figure, so the row fails.
 foreach code 0 7
   meas tran starve_final avg i(vawake_probe$code) from=40n to=45n
   meas tran vcn_final avg v(awake_vcn$code) from=40n to=45n

@@ -44,8 +44,8 @@ set rows {
     net2 0 net3 1 net4 2 net6 3 net1 4 net5 5 net7 6 net8 7
     net10 0 sink 1 net9 4 net11 5 net12 6 net13 7
     replica 3 net17 4 net18 5 net19 6 net20 2
-    vbn 8 trim0 9 trim1 10 vcn 11 trim2 12 vcp 13 vdd 14 bias_en 15
-    net14 16 net15 16 net16 16 enable_b 16
+    vbn 8 trim0 9 trim1 10 net14 11 net15 11 net16 11 enable_b 11
+    trim2 12 bias_en 13 vdd 14 vcp 15 vcn 16
 }
 set row_count 17
 set row_pitch 0.5
@@ -65,17 +65,17 @@ set devices {
     sink_switch_trim1   nfet_01v8      2    0.15 net12  vss     trim1    0.3
     sink_switch_trim2   nfet_01v8      2    0.15 net13  vss     trim2    0.3
     sink_enable         nfet_01v8      1    0.15 sink   vcp     bias_en  0.3
+    feed_diode          pfet_01v8      2    0.25 vcp    vdd     vcp      1.5
+    feed_off            pfet_01v8_hvt  0.42 0.15 vdd    vcp     bias_en  0.6
+    feed                pfet_01v8      6    0.25 vcn    vdd     vcp      0.6
+    enable_p            pfet_01v8      0.84 0.15 vdd    enable_b bias_en 0.6
+    enable_n            nfet_01v8      0.42 0.15 enable_b vss   bias_en  1.5
+    hold                nfet_01v8      0.42 0.15 vcn    vss     enable_b 0.3
     replica_cascode_top nfet_01v8_lvt  0.42 0.15 vcn    net14   vcn      0.3
     replica_cascode_mid nfet_01v8_lvt  0.42 0.15 net14  net15   vcn      0.3
     replica_cascode_bot nfet_01v8_lvt  0.42 0.15 net15  net16   vcn      0.3
     replica_switch      nfet_01v8      1    0.15 net16  replica bias_en  0.3
-    hold                nfet_01v8      0.42 0.15 vcn    vss     enable_b 0.3
-    enable_n            nfet_01v8      0.42 0.15 enable_b vss   bias_en  0.3
-    enable_p            pfet_01v8      0.84 0.15 vdd    enable_b bias_en 1.5
-    feed_off            pfet_01v8_hvt  0.42 0.15 vdd    vcp     bias_en  0.6
-    feed_diode          pfet_01v8      2    0.25 vcp    vdd     vcp      0.6
-    feed                pfet_01v8      6    0.25 vcn    vdd     vcp      0.6
-    reserve_cascode     nfet_01v8      5    5    vss    vss     vcn      1.5
+    reserve_cascode     nfet_01v8      5    5    vss    vss     vcn      0.3
     reserve             nfet_01v8      8    8    vss    vss     vbn      0.3
     replica_switch_base nfet_01v8      8    0.15 net17  vss     vdd      0.3
     replica_switch_trim0 nfet_01v8     8    0.15 net18  vss     trim0    0.3
@@ -222,10 +222,18 @@ foreach {name model width length left right gate gap} $devices {
     terminal $dev 0 [lindex $halves 0] $left
     terminal $dev 1 [lindex $halves 1] $right
 
-    # Bring the gate up from a spine at the left edge
+    # Bring the gate up from the end of its top bar. The poly joins the
+    # bottom contact, so no spine is drawn, which keeps the wake nodes light.
+    # A short gate keeps its bottom bar, as its pad alone is below the metal1
+    # minimum area.
     set spine_u [expr {$u - $length / 2.0 - 0.715}]
-    gate_bars $dev $spine_u
-    spine $spine_u [expr {[bottom_bar $dev] - $spine_half}] [expr {[top_bar $dev] + $spine_half}]
+    if {$length < 1.0} {
+        gate_bars $dev $spine_u
+    } else {
+        set level [top_bar $dev]
+        rect metal1 [expr {$spine_u - $spine_half}] [expr {$level - $spine_half}] \
+            [expr {$u + [dict get $dev pad_span]}] [expr {$level + $spine_half}]
+    }
     via1 $spine_u [top_bar $dev]
     stub $spine_u [top_bar $dev] [row_y $gate]
     via1 $spine_u [row_y $gate]
