@@ -1,5 +1,4 @@
 * pg_bias wake and starving headroom
-.include ../spice/pg_delay.spice
 .include starve_probe.spice
 
 * Supplies, power-down release at 5 ns and fire at 25 ns, each through a bench source resistance

@@ -1,5 +1,4 @@
 * pg_delay stage delay, trim range and sleep shift
-.include ../spice/pg_delay.spice
 .include pad_load.spice
 .include starve_probe.spice
 
