@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, its locked limits and the plan (rows R1 to R6). A second
 reading of the plan added case S1. A review of the first circuit and of the
-revised delay line added rows D1 to D6. Each row gives the failing case, its
+revised delay line added rows D1 to D6, and a review of the first release
+and of the plan for the second added rows E1 to E7. Each row gives the failing case, its
 severity, the fix that the design carries and the test or run that covers it.
 A row whose covering run is not built yet says so, and stands in
 ``signoff/pending``.
@@ -201,3 +202,82 @@ A row whose covering run is not built yet says so, and stands in
        at sleep; vcn now rests on ground. The lobe shift is 0.07 to 0.45%
        over the five corners (sign-off run), held by the project's own row
        ``sleep_lobe_shift`` (within 5%).
+   * - E1
+     - The pulse bench fired the negative pulse 5 ns after the positive one
+       with bias_en high, while vcn was still 160 mV above its settled
+       value, so the negative column of the trim table, the chosen code at
+       ff_hot, the polarity PSD difference and the mismatch rows described
+       the bench. At ff_hot and code 6 a second positive pulse peaked at
+       4.19 GHz against 3.695 GHz for the first.
+     - major
+     - Each polarity fires in its own transient from the asleep operating
+       point, with bias_en, arm and fire at the sequencer's shortest
+       interval (fire 10.3 ns after bias_en, at the latest runt cutoff).
+     - ``pulse.psd_positive_ghz``, ``pulse.psd_negative_ghz`` and
+       ``pulse.polarity_psd_pct`` at every corner; the polarities now
+       agree within 0.13% (pulse bench at tt, ss_cold and ff_hot, schematic
+       delay line and bias). The project's own row ``search_event_psd``
+       holds the event bench's first event within 2% of its own search at
+       the chosen code (``event.psd_search_shift_pct``, 1.1% at tt).
+   * - E2
+     - The event bench requested 0.8 ns after a clock edge, which the
+       opening runt still takes at tt, ss_hot, ff_cold and ff_hot, so their
+       wake figures were the fast phase.
+     - major
+     - The event bench finds the runt cutoff at its own corner by bisection
+       on short runs that are judged after the synchronizer has had most of
+       a clock period to resolve, and requests 20 ps past it.
+     - ``event.wake_ns`` with ``event.request_after_cutoff_ps`` at every
+       corner, and ``make phase`` at all five corners outside CI (cutoffs
+       0.798 to 1.455 ns, slowest wake 17.12 ns at ss_cold; see
+       ``doc/crossings.md``).
+   * - E3
+     - The doublet's third lobe cannot form with the drivers as built,
+       because the pull-down of the leg that pulses twice stays a step.
+     - major
+     - The pull-down of that leg gets the command arm·(t2·¬t3 + t4).
+     - Not built yet: the segmented taps stand in ``signoff/pending``.
+   * - E4
+     - Equal tap segments put the half-power pulse at 183 to 200 mVpp at
+       ss_cold.
+     - major
+     - The pull-ups split 60/40, and the low-power step uses the 60%
+       segment.
+     - Not built yet: the segmented taps stand in ``signoff/pending``.
+   * - E5
+     - A core listed as one drawn cell loses its DRC and LVS in the models
+       configuration, its per-block charge in a flat extraction, and its
+       circuit faults, whose schematic patches then change only LVS.
+     - major
+     - Each drawn block has its own analog configuration. The whole-circuit
+       decks feed every block from its own supply source, and each circuit
+       fault patches the schematic and the layout script together.
+     - ``signoff run signoff/pg_delay.toml`` and ``signoff/pg_bias.toml``
+       (DRC, LVS, the block row; the delay-stage fault patches
+       ``xschem/pg_delay_stage.sch`` and ``layout/pg_delay.tcl``, and a
+       mirrored stage is caught by LVS). The event bench prints the charge
+       of each block beside the single-supply charge (``event.charge_*_pc``,
+       ``event.charge_blocks_pc``, ``event.event_charge_pc``). pg_core is
+       not assembled yet and stands in ``signoff/pending``.
+   * - E6
+     - Firing each polarity from the asleep state lengthens each pulse
+       transient, and with extraction the benches would pass 60 minutes of
+       CI.
+     - major
+     - The pulse transients cap the step at 5 ps (4.7 times faster than
+       1 ps, output within 0.3%), the mismatch samples fire only the codes
+       around their predicted one, and the event and model benches predict
+       their code from one run of the delay line at every code and confirm
+       it with the codes either side.
+     - The CI run's time on a fresh clone, and each bench's CPU time per
+       corner in the README.
+   * - E7
+     - The energy goal of 8 pC did not follow from the measured charge
+       split, since the taps can pass only about 1 pC into the loads.
+     - budget
+     - The charge is measured per block first; the goal is at most 10 pC at
+       tt at full power after the segmented taps.
+     - ``event.charge_*_pc`` at tt (13.0 pC in all: sequencer 2.0, pg_bias
+       2.0, pg_delay 1.0, pg_edge 3.2, pg_output 4.9 pC, event bench,
+       schematic core). The per-block budgets belong to the segmented taps
+       and stand in ``signoff/pending``.

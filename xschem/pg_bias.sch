@@ -27,8 +27,8 @@ units in series} 1040 -40 0 0 0.2 0.2 {}
 T {as trim0} 1040 235 0 0 0.2 0.2 {}
 T {weight 1: one unit} 1340 -60 0 0 0.2 0.2 {}
 T {as trim0} 1340 235 0 0 0.2 0.2 {}
-T {about 0.5 pF of gate:
-holds vbn as stages fire} 1640 235 0 0 0.2 0.2 {}
+T {about 1.5 pF of gate: keeps the
+wake kick under 2% at code 0} 1640 235 0 0 0.2 0.2 {}
 T {hvt; holds the feed
 off while asleep} 1940 -515 0 0 0.2 0.2 {}
 T {20 uA from the sink} 2240 -515 0 0 0.2 0.2 {}
@@ -416,7 +416,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=Mreserve
-W=8
+W=24
 L=8
 nf=1
 mult=1

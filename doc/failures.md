@@ -125,3 +125,7 @@ The first pulse bench held bias_en high and fired the negative pulse 5 ns after 
 ## Wake timed at the fast request phase
 
 The event bench requested 0.8 ns after a clock edge, the runt cutoff that the phase sweep had found at ss_cold. At tt the cutoff lies at 1.296 ns (event bench, bisection on short runs), so that request was taken by the opening runt and the bench timed the fastest wake (12.4 ns) instead of the slowest (15.88 ns at tt). The event bench now finds the cutoff at its own corner and requests 20 ps past it.
+
+## Starving current slow to settle at the fast corners
+
+The drawn pg_bias met its block row (starving current within 2% before the earliest fire) at tt and the slow corners, but took 16.8 ns at ff_cold and 24.0 ns at ff_hot at code 0 (bias_block bench, extracted). When bias_en rises, the sink and replica drains rise from ground and kick vbn up by 2.7 to 5 mV through their gate-drain and channel charge, and vbn recovers through the single reference unit's small transconductance with a time constant of about 30 ns, so the current overshoots by 2.2 to 2.5%. The vbn reservoir was tripled to 24/8 um (about 1.5 pF), which cuts the kick three times while the recovery stays far slower than a pulse. The settle time is now 6.6 to 10.1 ns over the five corners (bias_block bench, extracted); a smaller reservoir of 3/8 um made it worse (21.4 ns at ff_hot, schematic).
