@@ -129,3 +129,7 @@ The event bench requested 0.8 ns after a clock edge, the runt cutoff that the ph
 ## Starving current slow to settle at the fast corners
 
 The drawn pg_bias met its block row (starving current within 2% before the earliest fire) at tt and the slow corners, but took 16.8 ns at ff_cold and 24.0 ns at ff_hot at code 0 (bias_block bench, extracted). When bias_en rises, the sink and replica drains rise from ground and kick vbn up by 2.7 to 5 mV through their gate-drain and channel charge, and vbn recovers through the single reference unit's small transconductance with a time constant of about 30 ns, so the current overshoots by 2.2 to 2.5%. The vbn reservoir was tripled to 24/8 um (about 1.5 pF), which cuts the kick three times while the recovery stays far slower than a pulse. The settle time is now 6.6 to 10.1 ns over the five corners (bias_block bench, extracted); a smaller reservoir of 3/8 um made it worse (21.4 ns at ff_hot, schematic).
+
+## Delay stage slowed by its own layout
+
+The drawn pg_delay takes 128.5 ps a stage at code 0 at ss_cold against 102.3 ps on the schematic, and 96.9 against 80.0 ps at tt (delay_block bench). The extraction adds about 7.2 fF on mid, 6.3 fF on upper and 8.4 fF on each tap per stage, of which a bare generator device with no routing already gives about 12 of 22 fF. Trimming the wiring (a thin bar for upper, the switched supply on the vdd rail, narrower tap wires, stubs in place of straps) saved only about 1.5 fF a node. At about 1.2 ps per fF on mid or upper and 0.9 ps per fF on a tap, the layout alone costs about 24 ps at tt. The stage must be sped up by about 20% at ss_cold before its extraction can stand in the whole-circuit benches, and until then they simulate its schematic.
