@@ -76,7 +76,7 @@ set devices {
     replica_cascode_bot nfet_01v8_lvt  0.42 0.15 net15  net16   vcn      0.3
     replica_switch      nfet_01v8      1    0.15 net16  replica bias_en  0.3
     reserve_cascode     nfet_01v8      5    5    vss    vss     vcn      0.3
-    reserve             nfet_01v8      24   8    vss    vss     vbn      0.3
+    reserve             nfet_01v8      8    20   vss    vss     vbn      0.3
     replica_switch_base nfet_01v8      8    0.15 net17  vss     vdd      0.3
     replica_switch_trim0 nfet_01v8     8    0.15 net18  vss     trim0    0.3
     replica_switch_trim1 nfet_01v8     8    0.15 net19  vss     trim1    0.3

@@ -27,7 +27,7 @@ units in series} 1040 -40 0 0 0.2 0.2 {}
 T {as trim0} 1040 235 0 0 0.2 0.2 {}
 T {weight 1: one unit} 1340 -60 0 0 0.2 0.2 {}
 T {as trim0} 1340 235 0 0 0.2 0.2 {}
-T {about 1.5 pF of gate: keeps the
+T {about 1.2 pF of gate: keeps the
 wake kick under 2% at code 0} 1640 235 0 0 0.2 0.2 {}
 T {hvt; holds the feed
 off while asleep} 1940 -515 0 0 0.2 0.2 {}
@@ -416,8 +416,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=Mreserve
-W=24
-L=8
+W=8
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -128,7 +128,7 @@ The event bench requested 0.8 ns after a clock edge, the runt cutoff that the ph
 
 ## Starving current slow to settle at the fast corners
 
-The drawn pg_bias met its block row (starving current within 2% before the earliest fire) at tt and the slow corners, but took 16.8 ns at ff_cold and 24.0 ns at ff_hot at code 0 (bias_block bench, extracted). When bias_en rises, the sink and replica drains rise from ground and kick vbn up by 2.7 to 5 mV through their gate-drain and channel charge, and vbn recovers through the single reference unit's small transconductance with a time constant of about 30 ns, so the current overshoots by 2.2 to 2.5%. The vbn reservoir was tripled to 24/8 um (about 1.5 pF), which cuts the kick three times while the recovery stays far slower than a pulse. The settle time is now 6.6 to 10.1 ns over the five corners (bias_block bench, extracted); a smaller reservoir of 3/8 um made it worse (21.4 ns at ff_hot, schematic).
+The drawn pg_bias met its block row (starving current within 2% before the earliest fire) at tt and the slow corners, but took 16.8 ns at ff_cold and 24.0 ns at ff_hot at code 0 (bias_block bench, extracted). When bias_en rises, the sink and replica drains rise from ground and kick vbn up by 2.7 to 5 mV through their gate-drain and channel charge, and vbn recovers through the single reference unit's small transconductance with a time constant of about 30 ns, so the current overshoots by 2.2 to 2.5%. The vbn reservoir grew from 8/8 um to 8/20 um (about 1.2 pF of gate), which cuts the kick about 2.5 times while the recovery stays far slower than a pulse. The settle time is now 6.5 to 10.1 ns over the five corners (bias_block bench, extracted). A reservoir of 24/8 um gave nearly the same (6.6 to 10.1 ns) but made the device row 24 um tall, and a smaller one of 3/8 um made it worse (21.4 ns at ff_hot, schematic).
 
 ## Delay stage slowed by its own layout
 
