@@ -15,7 +15,7 @@ The locked corners pair slow transistors with the low supply and fast ones with 
 
 ## Whole circuit and core blocks
 
-These figures come from `signoff sim benches/crossings.toml bias delay edge pulse event --corner CROSSINGS --samples 0`, the core part of `make crossings`, on the design as signed off. pg_output is its extracted netlist, and the rest of the core is schematic. Every row of the specification that these benches feed was met at every crossing, as were the project's own rows.
+These figures come from `signoff sim benches/crossings.toml bias delay edge pulse event --corner CROSSINGS --samples 0`, the core part of `make crossings`, on the first release. pg_output is its extracted netlist, and the rest of the core is schematic. That release's pulse bench fired both polarities in one transient with bias_en high, and its event bench requested 0.8 ns after a clock edge, so the negative PSD peaks and the wake below are those of the old bench states. The crossings were not rerun with the present benches. Every row of the specification that these benches feed was met at every crossing, as were the project's own rows.
 
 | Crossing | Trim code | Output | PSD peak, positive / negative | Valid events | Wake | Average current | Standby |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ A request that comes shortly after a rising clock edge reaches the synchronizer 
 
 The short runs must keep the time step of the event deck (10 ps). With the step capped at 50 ps instead, the flag and gate-enable edges moved by 10 to 30 ps and the cutoff at tt came 40 ps earlier, more than the 20 ps offset.
 
-You can run the search and the sweep at all five corners with `make phase`, which runs `signoff sim signoff/squelchtap.toml phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`. At each corner the phase bench chooses its trim code, finds the cutoff, and then runs whole events at its chosen code with the request 0, 0.5, 1.0 up to 3.5 ns after the edge and at both ends of the cutoff bracket, at the event bench's own clock edge. The figures below come from the run of `make phase` on commit 9e48758. pg_output was simulated as its extracted netlist, pg_bias, pg_delay and pg_edge as schematics with estimated wire loads, and the sequencer as its synthesized netlist. The wake runs from req crossing vdd/2 to the first lobe peak.
+You can run the search and the sweep at all five corners with `make phase`, which runs `signoff sim signoff/squelchtap.toml phase --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 3`. At each corner the phase bench chooses its trim code, finds the cutoff, and then runs whole events at its chosen code with the request 0, 0.5, 1.0 up to 3.5 ns after the edge and at both ends of the cutoff bracket, at the event bench's own clock edge. The figures below come from the run of `make phase` on commit 9e48758, whose trim search still fired both polarities in one transient with bias_en high, so its codes at tt and ff_hot are those of the old pulse bench (the present one chooses 3 and 4 there). The cutoff does not depend on the code, since it is set by the sequencer and the clock gate. pg_output was simulated as its extracted netlist, pg_bias, pg_delay and pg_edge as schematics with estimated wire loads, and the sequencer as its synthesized netlist. The wake runs from req crossing vdd/2 to the first lobe peak.
 
 | Corner | Trim code | Runt cutoff | Wake at the slow phase | Fastest wake | Event bench request |
 |---|---|---|---|---|---|
@@ -86,4 +86,4 @@ The search took 194 to 237 s of CPU per corner in this run, with 11 short runs o
 
 ## Request just after busy falls
 
-`make rerequest` sends a positive request at the slow phase and then a negative one from 0.1 ns before to 2 ns after busy falls, at ss_cold and ff_cold (whole circuit, extracted pg_output, schematic core, synthesized sequencer). Every second request gave one negative pulse, and none was lost. The first lobe peak came 14.60 to 16.70 ns after req at ss_cold and 14.41 to 16.51 ns at ff_cold, the latest for the earliest request. Before the held polarity was enabled by the request flag, the request 0.05 ns after busy fell gave a positive pulse at ss_cold (see `doc/failures.md`).
+`make rerequest` sends a positive request 0.8 ns after a clock edge (the slow phase at ss_cold, the fast one at ff_cold) and then a negative one from 0.1 ns before to 2 ns after busy falls, at ss_cold and ff_cold (whole circuit, extracted pg_output, schematic core, synthesized sequencer). Every second request gave one negative pulse, and none was lost. The first lobe peak came 14.60 to 16.70 ns after req at ss_cold and 14.41 to 16.51 ns at ff_cold, the latest for the earliest request. Before the held polarity was enabled by the request flag, the request 0.05 ns after busy fell gave a positive pulse at ss_cold (see `doc/failures.md`).
