@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -104,6 +105,12 @@ class Context:
         return text
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulations it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(body):
     """Run a bench body and turn any failure into a non-zero exit with a reason."""
     try:
@@ -111,3 +118,4 @@ def main(body):
     except (BenchError, MeasureError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    say(f"bench CPU time {cpu_seconds():.0f} s")
