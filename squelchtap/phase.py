@@ -1,12 +1,11 @@
 """Request phase of the whole circuit"""
 
 import math
-import resource
 
 import numpy as np
 
 from . import event, measure, pulse
-from .bench import BenchError, figure, say
+from .bench import BenchError, cpu_seconds, figure, say
 
 # Request edges, in clock periods after the first source edge. The short runs
 # request two periods after reset rather than at the event bench's edge, which
@@ -42,12 +41,6 @@ def label(offset):
 def source_edge(periods):
     """Time of a rising edge of the bench clock at its source."""
     return event.FIRST_EDGE + periods * event.PERIOD
-
-
-def cpu_seconds():
-    """CPU time spent so far by finished child processes (ngspice)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def taken(path, vdd, judge_at):
