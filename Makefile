@@ -56,13 +56,20 @@ plots: picture
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even if an earlier one fails; the drawn blocks
-# come first, since their runs are short
-CONFIGS := $(filter-out signoff/$(notdir $(CONFIG)),$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) $(CONFIG)
+# Every configuration runs even if another one fails. The drawn blocks' short
+# runs share the machine with the whole circuit's run, and their reports are
+# printed after it.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 signoff: build
+	@mkdir -p build/blocks
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	( result=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 2 > build/blocks/$$(basename $$config .toml).log 2>&1 || result=1; done; \
+	  exit $$result ) & blocks=$$!; \
+	signoff run $(CONFIG) -j 6 || status=1; \
+	wait $$blocks || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat build/blocks/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 check: build test signoff
