@@ -251,40 +251,36 @@ def full_search(context, name="pulse", with_gates=True):
 # Code prediction from the delay line
 
 def delay_deck(context):
-    """pg_bias, pg_delay and pg_edge once per trim code, woken from the asleep state and fired as in the pulse bench."""
+    """pg_bias, pg_delay and pg_edge, woken from the asleep state and fired as in the pulse bench, once per trim code.
+
+    One line with the trim altered between transients converges where eight
+    lines side by side in one deck failed their operating point at ff_cold.
+    """
     vdd = context.vdd
-    lines = []
+    saved = "v(t1) v(t2) v(t3)"
+    runs = []
     for code in CODES:
-        bits = code_bits(code)
-        lines.append(f"Xline{code} vdd vbench en_src fire_src arm t1_{code} t2_{code} t3_{code} line "
-                     f"b0={bits[0]} b1={bits[1]} b2={bits[2]}")
-    saved = " ".join(f"v(t{tap}_{code})" for code in CODES for tap in (1, 2, 3))
+        lines = [f"alter @vtrim{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(code_bits(code))]
+        lines += [f"tran {MAX_STEP:.4g} {FIRE_AT + 1.5e-9:.4g}", f"wrdata lines_code{code}.txt {saved}", "destroy all"]
+        runs.append("\n".join(lines))
     newline = "\n"
     return f"""{preamble(context, "delay line at every trim code", (), 0, ["spice/pg_delay.spice"])}
-* One line per code: bias, delay line and tap logic, each with its own
-* bench current and enable and fire buffers
-.subckt line vdd vbench en_src fire_src arm t1 t2 t3 b0=0 b1=0 b2=0
-Iline 0 ibias {{ibias}}
-Cline ibias 0 0.25p
-Vline0 trim0 0 {{b0 * vdd}}
-Vline1 trim1 0 {{b1 * vdd}}
-Vline2 trim2 0 {{b2 * vdd}}
-Xen en_src 0 0 vbench vbench bias_en {BUFFER}
-Xfire fire_src 0 0 vbench vbench fire {BUFFER}
+* Wake, arm and fire through kit buffers
+{driver("en", "bias_en", pwl([(0, 0), (WAKE_AT, 1)], vdd))}
+{driver("arm", "arm", pwl([(0, 0), (ARM_AT, 1)], vdd))}
+{driver("fire", "fire", pwl([(0, 0), (FIRE_AT, 1)], vdd))}
+
+* Bias, delay line and tap logic
 Xbias vdd 0 ibias bias_en trim0 trim1 trim2 vbn vcn pg_bias
 Xdelay vdd 0 bias_en fire vbn vcn t1 t2 t3 pg_delay
 Xedge vdd 0 t1 t2 t3 arm 0 tap_a tap_b tap_c tap_d pg_edge
-.ends line
-
-* Wake, arm and fire
-Ven en_src 0 {pwl([(0, 0), (WAKE_AT, 1)], vdd)}
-Vfire fire_src 0 {pwl([(0, 0), (FIRE_AT, 1)], vdd)}
-{driver("arm", "arm", pwl([(0, 0), (ARM_AT, 1)], vdd))}
-
-{newline.join(lines)}
 
 .control
-{transient(saved, FIRE_AT + 1.5e-9, "lines.txt")}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+{newline.join(runs)}
 .endc
 .end
 """
@@ -293,12 +289,12 @@ Vfire fire_src 0 {pwl([(0, 0), (FIRE_AT, 1)], vdd)}
 def predict(context):
     """Tap spacing (ps) at every code, and the code predicted to put the PSD peak nearest the band centre."""
     context.simulate("lines", delay_deck(context))
-    table = measure.read_table(context.folder / "lines.txt")
-    time = measure.column(table, "time")
     spacings = {}
     for code in CODES:
-        taps = [measure.column(table, f"v(t{tap}_{code})") for tap in (1, 2, 3)]
-        spacings[code] = 1e12 * float(np.mean(spacing(time, *taps, context.vdd, FIRE_AT - 0.1e-9)))
+        table = measure.read_table(context.folder / f"lines_code{code}.txt")
+        taps = [measure.column(table, f"v(t{tap})") for tap in (1, 2, 3)]
+        spacings[code] = 1e12 * float(np.mean(spacing(measure.column(table, "time"), *taps, context.vdd,
+                                                      FIRE_AT - 0.1e-9)))
     guess = min(CODES, key=lambda code: (measure.band_distance(1e3 * PEAK_TIMES_SPACING / spacings[code]), code))
     say(f"{context.corner}: tap spacing by code {', '.join(f'{spacings[code]:.1f}' for code in CODES)} ps; "
         f"code {guess} predicted")
