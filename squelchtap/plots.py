@@ -12,7 +12,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import measure, plot  # noqa: E402
 from . import pulse as pulse_bench  # noqa: E402
 from . import event as event_bench  # noqa: E402
 
@@ -172,11 +172,10 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="name of the run for the captions")
     parser.add_argument("--spectrum", type=Path, help="folder of a make spectrum run, for the mask plot")
     args = parser.parse_args(argv)
-    caption = (f"make plots, sign-off run {args.label}\n"
-               "extracted pg_output; bias, delay line and tap logic from their schematics")
     try:
         if not (args.run / "spec/values.csv").is_file():
             raise measure.MeasureError(f"{args.run}: no spec/values.csv; give a folder of a whole sign-off run")
+        caption = f"make plots, sign-off run {args.label}\n{plot.views(args.run / 'spec/pulse/tt')}"
         pulses(args.run, args.folder / "plots_pulse_corners.png", caption)
         spectra(args.run, args.folder / "plots_spectrum_band.png", caption)
         trim(args.run, args.folder / "plots_trim_curve.png", caption)

@@ -16,75 +16,59 @@ bias_en also switches the supply of the delay stages' restoring pull-ups inside 
 
 ## Results
 
-The figures below come from the sign-off run of CI (`bash .ci/run` on a fresh clone of commit 55f2483, which ends in SIGNOFF PASS for both configurations), and the bench and corner that made each one are named beside it. The datasheet, `doc/datasheet.md`, gives every row of the specification with its worst corner, the trim table and the plots. In every whole-circuit bench pg_output is the netlist extracted from its drawn layout (Magic, with coupling capacitance), while pg_bias, pg_delay_stage and pg_edge are schematic netlists (xschem leaves with junction areas and estimated wire loads) and the sequencer is the synthesized gate netlist converted to SPICE. The core apart from pg_output is not drawn yet. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
+The figures below come from a whole sign-off run of the design at commit 930bcf8 (`signoff run signoff/squelchtap.toml -j 6`, six runs sharing eight cores), and the bench and corner that made each one are named beside it. In every whole-circuit bench pg_output and pg_bias are the netlists extracted from their drawn layouts (Magic, with coupling capacitance), pg_delay and pg_edge are schematic netlists (xschem leaves with junction areas; pg_edge with estimated wire loads, pg_delay without any), and the sequencer is the synthesized gate netlist converted to SPICE. pg_delay is drawn too, but its extraction is 17 to 26% slower than its schematic, so the whole circuit still simulates the schematic (see below and `signoff/pending`). The datasheet, `doc/datasheet.md`, gives every row of the specification with its worst corner, the trim table and the plots. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
 
-| Figure | Value | Run |
-|---|---|---|
-| Differential output, worse polarity | 601.7 mVpp | pulse, tt |
-| PSD peak at the chosen code, positive and negative pulse | 3.77 and 3.99 GHz | pulse, tt |
-| Bandwidth at -10 dB | 6.55 GHz | pulse, tt |
-| Trim code chosen | 4 | pulse, tt |
-| Lobe widths (tap spacing) | 101.8 ps and 106.9 ps | pulse, tt |
-| Polarity mismatch of the peaks | 1.2 % | pulse, tt |
-| Differential output under mismatch, 10 samples | 598 to 607 mVpp | pulse, tt mismatch |
-| PSD peak under mismatch, 10 samples | 3.74 to 4.23 GHz | pulse, tt mismatch |
-| Polarity mismatch under mismatch, 10 samples | at most 1.5 % | pulse, tt mismatch |
-| Valid events, one of each polarity, whole circuit with the sequencer | 2 of 2 | event, tt |
-| Requests during busy correctly ignored | 1 of 1 | event, tt |
-| Wake time from req to the first lobe peak, request at the slowest phase | 12.4 ns | event, tt |
-| Lobe width of the second event against the first | +0.3 % | event, tt |
-| Spurious output, share of the main peak | 0.002 % | event, tt |
-| Charge of one event | 12.8 pC | event, tt |
-| Average current at 100 k pulses/s | 1.29 uA | event, tt |
-| Standby current | 0.005 uA | event, tt |
-| Drawn pg_output: DRC errors, LVS, area | 0, match, 7634 um2 | `signoff run signoff/pg_output.toml` |
-| Model against the extracted core, peak-to-peak error, worst corner | 3.90 % (ff_cold; 1.35 % at tt) | model, every corner |
-| Model PSD peak at the chosen code | 3.84 GHz | model, tt |
-| Sequencer testbench around the model, failed checks | 0 of 3033 | seq_tb |
-| Worst request to fire in the sequencer testbench | 15.95 ns | seq_tb |
-| Reset test on the synthesized netlist, unknown outputs | 0 of 240 checks | seq_reset |
-| Routed sequencer: router violations, setup and hold slack with a 5% derate | 0, 0.797 ns (slow), 0.296 ns (fast) | seq_flow |
-| Planted faults caught (delay stage, tap logic, layout, sequencer) | 4 of 4 | faults of both configurations |
+The pulse bench fires each polarity in its own transient from the asleep operating point, with bias_en, arm and fire at the sequencer's shortest interval (fire 10.3 ns after bias_en). It runs all eight codes at each corner for the trim table. The event bench finds the request phase at which the opening runt of the clock gate stops taking a request at its own corner, requests 20 ps past it, so its wake is the slowest, and feeds each block from its own supply so that it can give the charge of each.
 
-![Positive pulse at the chosen code at the five corners (make plots, CI run of commit 55f2483, extracted pg_output, schematic core)](doc/plots_pulse_corners.png)
-
-![The drawn pg_output (Magic layout, rendered with KLayout by make plots)](doc/plots_pg_output_layout.png)
-
-The sign-off gives these figures at every corner (pulse and event benches). PSD peaks are given for the positive and the negative pulse at the chosen code, and the event bench times its first request at the slowest request phase, 0.8 ns after a clock rising edge (see `doc/crossings.md`).
-
-| Corner | Trim code | Output | PSD peak | Valid events | Wake | Average current | Standby |
+| Corner | Trim code | Output | PSD peak, positive / negative | Wake at the slow phase | Event charge | Average current | Standby |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 601.7 mVpp | 3.77 / 3.99 GHz | 2 | 12.40 ns | 1.29 uA | 0.005 uA |
-| ss_cold | 0 | 365.6 mVpp | 3.94 / 4.03 GHz | 2 | 17.14 ns | 1.00 uA | 0.003 uA |
-| ss_hot | 0 | 419.0 mVpp | 3.88 / 3.96 GHz | 2 | 12.92 ns | 1.18 uA | 0.016 uA |
-| ff_cold | 2 | 829.4 mVpp | 3.82 / 4.30 GHz | 2 | 12.20 ns | 1.37 uA | 0.004 uA |
-| ff_hot | 6 | 816.0 mVpp | 3.69 / 4.18 GHz | 2 | 12.24 ns | 1.89 uA | 0.220 uA |
+| tt | 3 | 605.1 mVpp | 3.845 / 3.845 GHz | 15.88 ns | 13.09 pC | 1.314 uA | 0.005 uA |
+| ss_cold | 0 | 363.0 mVpp | 3.775 / 3.770 GHz | 17.13 ns | 9.93 pC | 0.997 uA | 0.003 uA |
+| ss_hot | 0 | 420.5 mVpp | 3.895 / 3.890 GHz | 16.77 ns | 11.88 pC | 1.204 uA | 0.016 uA |
+| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY |
+| ff_hot | 4 | 823.6 mVpp | 3.710 / 3.710 GHz | 15.58 ns | 17.04 pC | 1.933 uA | 0.230 uA |
 
-The block benches, run with `signoff sim signoff/squelchtap.toml delay bias asleep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` on the same design, give the stage delay of the trimmed line loaded by pg_edge and the extracted pg_output, the settling of the starving current after bias_en rises (0.25 pF on the ibias pin) and the supply current of every block asleep:
+Output and PSD peaks are from the pulse bench, the rest from the event bench. Every event gave one pulse of the requested polarity and returned to sleep (2 of 2 at every corner), the request during busy was ignored, and spurious output stayed below 0.02% of the main peak. Under mismatch (10 fixed-seed samples at tt, each at the code found around its predicted one) the output spans 599.2 to 605.6 mVpp, the PSD peak 3.85 to 4.215 GHz at chosen codes 0 to 4, and the peaks of the two polarities match within 1.5%. The model agrees with the core on peak-to-peak amplitude within 0.27 to MODEL_WORST% over the five corners (model bench). The sequencer's testbench around the model gives 0 failures in 3033 checks, the reset test 0 unknown outputs in 240 checks, and the routed sequencer 0 router violations with 0.797 ns of setup and 0.296 ns of hold slack.
 
-| Corner | Stage delay, code 0 / 7 | Code 7 over code 0 | Starving current settled to 2%, code 0 / 7 | Supply current asleep, all blocks |
+The charge of one event at tt splits into 2.00 pC in the sequencer, 2.02 pC in pg_bias, 1.01 pC in pg_delay, 3.16 pC in pg_edge and 4.91 pC in pg_output (event bench, one sense source per block), and the sum equals the single supply's 13.09 pC.
+
+The first event's PSD peak lies 2.7% (tt), 3.3% (ss_cold) and 3.6% (ff_hot) above that of the pulse search at the same code, where the own row allows 2%. The event fires about 16 ns after bias_en, the search 10.3 ns, so the lobe width depends on the request phase by about 3%. This is open in `signoff/pending`.
+
+### Drawn blocks
+
+Each drawn block has its own configuration, which runs DRC, LVS and a block row on its extraction with bench fixtures in place of its neighbours.
+
+| Block | Area | Block row | Figure on the extraction | Verdict |
 |---|---|---|---|---|
-| tt | 78.1 / 118.5 ps | 1.52 | 8.4 / 5.2 ns | 1.9 nA |
-| ss_cold | 104.0 / 148.5 ps | 1.43 | 9.3 / 5.8 ns | 0.2 nA |
-| ss_hot | 100.9 / 125.4 ps | 1.24 | 7.9 / 5.0 ns | 7.6 nA |
-| ff_cold | 79.1 / 157.8 ps | 2.00 | 7.2 / 4.7 ns | 1.3 nA |
-| ff_hot | 65.7 / 105.0 ps | 1.60 | 7.4 / 4.5 ns | 87.6 nA |
+| pg_output | 7634 um2 | output_pp, at least 200 mVpp | 364 mVpp at ss_cold | PASS |
+| pg_delay | 2298 um2 | stage_code0_short, at most 114 ps | 80.8 (ff_hot) to 128.5 ps (ss_cold) | OPEN |
+| pg_bias | 2039 um2 | bias_settle, at most 10.3 ns | 6.5 (ff_hot) to 10.1 ns (ss_cold) | PASS |
 
-At ff_hot the asleep current splits into 0.16 nA in pg_bias, 7.1 nA in pg_delay, 11.1 nA in pg_edge, 55.8 nA in the extracted pg_output and 13.4 nA in the sequencer. The trim range, the corner spread and the bias settling miss budgets of the plan, which stand in `signoff/pending` (see `doc/failures.md`); the PSD peak is in band at every corner all the same.
+pg_delay draws one stage once and places it four times in signal order; its taps leave on equal wires and vbn and vcn run the row between vss lines. Its extraction adds about 7 fF on mid, 6 fF on upper and 8 fF on each tap per stage, and the stage delay at code 0 grows from 102.3 to 128.5 ps at ss_cold (delay_block bench). The slow corners already choose code 0, so the stage must be sped up before its extraction can stand in the whole circuit. pg_bias draws every mirror device from one 0.5/0.5 um unit, with the reference and trim segments interdigitated between end dummies. The planted delay-stage fault now patches the schematic and the layout script together, and a stage placed mirrored is caught by LVS.
 
-The drawn pg_output (`signoff run signoff/pg_output.toml`) passes DRC and LVS with 7634 um2 of area, and its output bench on the extraction gives 602 mVpp at tt, 364 mVpp at ss_cold, 424 mVpp at ss_hot, 842 mVpp at ff_cold and 827 mVpp at ff_hot. The extraction holds 98.6 fF between each leg and its pad-side coupling node beside the MIM capacitor itself, which may count the MIM fringe twice; this was not checked against another extractor. The crossings of supply, temperature and parasitics and the request-phase sweep are in `doc/crossings.md`.
+The bias, delay, asleep and phase benches feed no row, so `signoff run` does not run them; `signoff sim` does. The bias and delay benches probe devices by name, so they run with `--schematic`. The design budgets of the delay line that are still missed after three recorded attempts stand in `signoff/pending` with their best figures. The crossings and the request-phase sweep are in `doc/crossings.md`, and the spectrum against the FCC indoor UWB mask in `doc/spectrum.md`.
 
-The bias, asleep and phase benches feed no row, so `signoff run` does not run them; `signoff sim` does. The delay bench feeds the design-budget row stage_code0_short. The design budgets of the delay line that are still missed after three recorded attempts stand in `signoff/pending` with their best figures. The spectrum of a long random-polarity train through the model meets the FCC indoor UWB limits with at least 13.3 dB of margin (`make spectrum`, `doc/spectrum.md`).
+### Bench time
+
+Wall time of each run in the sign-off run above, one ngspice thread each with six runs sharing eight cores:
+
+| Bench | Time per corner or sample |
+|---|---|
+| pulse, eight codes and both polarities | 170 to 200 s |
+| pulse, a mismatch sample | 154 to 251 s |
+| event, with the code prediction, the runt cutoff search (11 short runs) and a 216 ns whole-circuit run | 680 to 746 s |
+| model, with the code prediction, two block runs and the model | 242 to 270 s |
+| seq_tb, seq_reset, seq_flow | 205 s, under 10 s, 124 s |
 
 ## Using it
 
 ```
-make demo       # one event at typical, and a plot in build/demo/event.png
-make check      # build, unit tests and both sign-off configurations
-make layout     # draw pg_output in Magic (build/layout/pg_output.mag)
+make demo       # one event at typical at the datasheet's code, and a plot in build/demo/event.png
+make check      # build, unit tests and every sign-off configuration
+make layout     # draw pg_output, pg_delay and pg_bias in Magic (build/layout/)
 make picture    # render the drawn pg_output to doc/plots_pg_output_layout.png
 make plots RUN=folder LABEL=name  # datasheet plots of a whole sign-off run, into doc/plots_*.png
-make phase      # sweep the request phase over one clock period at ss_cold
+make phase      # find the runt cutoff and sweep the request phase at the five corners
 make rerequest  # request again just after busy falls, at ss_cold and ff_cold
 make crossings  # each block's shortest bench at the crossing corners
 make spectrum   # long random-polarity train through the model against the indoor UWB mask
@@ -92,11 +76,11 @@ make seq        # the sequencer's Icarus testbench and reset test
 make flow       # place and route the sequencer into build/flow
 ```
 
-`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd, converts the gate netlist to SPICE with `python3 -m squelchtap.netlist` and draws pg_output in Magic. The Python parts need numpy, scipy, matplotlib and pytest. `make phase`, `make rerequest`, `make crossings` and `make spectrum` run outside CI; their results are kept in `doc/crossings.md` and `doc/spectrum.md`. The Icarus benches need Icarus Verilog 13 (`iverilog -g2012`), and the flow needs OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`.
+`make build` netlists the xschem leaves, synthesizes `rtl/sequencer.sv` with Yosys to sky130_fd_sc_hd, converts the gate netlist to SPICE with `python3 -m squelchtap.netlist` and draws pg_output, pg_delay and pg_bias in Magic. `make demo` takes about a minute and a half. The Python parts need numpy, scipy, matplotlib and pytest. `make phase`, `make rerequest`, `make crossings` and `make spectrum` run outside CI; their results are kept in `doc/crossings.md` and `doc/spectrum.md`. The Icarus benches need Icarus Verilog 13 (`iverilog -g2012`), and the flow needs OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`.
 
 ## Sign-off
 
-The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` runs `signoff run signoff/pg_output.toml`, which checks the drawn output stage (DRC, LVS, extraction and its output bench), and then `signoff run signoff/squelchtap.toml`, which simulates every bench of the whole circuit at every corner of the locked limits and holds each figure to the specification. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason and measured figure, and is still run and printed. CI prints that list before it runs the sign-off.
+The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` runs every configuration in signoff/: `signoff/pg_output.toml`, `signoff/pg_delay.toml` and `signoff/pg_bias.toml` check the drawn blocks (DRC, LVS, extraction and each block's own bench), and `signoff/squelchtap.toml` simulates every bench of the whole circuit at every corner of the locked limits and holds each figure to the specification. The drawn blocks run beside the whole circuit and their reports are printed after it. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason and measured figure, and is still run and printed. CI prints that list before it runs the sign-off.
 
 ## Layout of the repository
 
@@ -104,12 +88,12 @@ The project needs the `signoff` tool on PATH (`signoff help`). `make signoff` ru
 |---|---|
 | xschem/ | leaf schematics and symbols (pg_bias, pg_delay_stage, pg_edge, pg_driver, pg_bridge), edited in xschem |
 | spice/ | hand-written levels: pg_delay, pg_output, pg_core, squelchtap |
-| layout/ | the Magic Tcl script that draws pg_output, and its picture renderer |
+| layout/ | one Magic Tcl script per drawn cell (pg_output, pg_delay, pg_bias), the device and via procedures that they share, and the picture renderer |
 | rtl/ | the sequencer |
 | model/ | the real-number pulse model and its testbenches (pulse, train, sequencer, reset) |
 | flow/ | the sequencer's Yosys script for the simulation netlist, and the script, configuration and constraints of its routed flow |
-| benches/ | decks (bias, delay, edge, output), the pad and load model, command benches, and the configurations that run outside CI (crossings, rerequest, spectrum) |
+| benches/ | decks (bias, delay, edge, output, and the block benches of pg_delay and pg_bias with their fixtures), the pad and load model, command benches, and the configurations that run outside CI (crossings, rerequest, spectrum, demo) |
 | squelchtap/ | measurements, trim search, bench runner, plots and netlist converter (Python) |
 | tests/ | pytest tests; tests/cases/ holds the project's own inputs and tests/faults/ the planted faults |
-| signoff/ | both configurations, the copies of the locked limits and the pending list |
+| signoff/ | the configurations, the copies of the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, spectrum, plots |

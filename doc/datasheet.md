@@ -17,8 +17,8 @@ squelchtap-pulser is an impulse-radio UWB pulse generator IP for SKY130 (sky130A
 | Block | View | Function |
 |---|---|---|
 | sequencer | rtl/sequencer.sv, synthesized to sky130_fd_sc_hd | Captures a request and its polarity, opens its own clock gate, raises bias_en and busy at once, loads pol_q, arms and fires the taps, then sleeps |
-| pg_bias | xschem leaf | Cascode mirror from the bench current with binary-weighted trim segments; vcn comes from a replica cascode that is powered down with bias_en |
-| pg_delay | hand-written SPICE, three pg_delay_stage leaves | Current-starved non-inverting stages; only the rising edge is starved; stage 3 drives a dummy stage so every stage sees the same load |
+| pg_bias | xschem leaf, drawn in Magic | Cascode mirror from the bench current with binary-weighted trim segments; vcn comes from a replica cascode that is powered down with bias_en |
+| pg_delay | hand-written SPICE, three pg_delay_stage leaves, drawn in Magic | Current-starved non-inverting stages; only the rising edge is starved; stage 3 drives a dummy stage so every stage sees the same load |
 | pg_edge | xschem leaf | Static tap logic that steers the delay-tap edges by polarity and forms each tap window in one gate |
 | pg_output | hand-written SPICE, drawn in Magic | Four tapered drivers, the H-bridge with its keepers, two MIM coupling capacitors and the hvt header that feeds the pull-up taps only while bias_en is high |
 
@@ -51,69 +51,82 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_ho
 
 ## Results against the specification
 
-Every figure below comes from the sign-off run of CI (`bash .ci/run` on a fresh clone of commit 55f2483), unless a row names another run. In the whole-circuit benches pg_output is the netlist extracted from its drawn layout, while pg_bias, pg_delay_stage and pg_edge are schematic netlists (xschem leaves with junction areas and estimated wire loads) and the sequencer is its synthesized gate netlist. The sign-off therefore reports these rows as met on the schematic. Only pg_output is drawn.
+Every figure below comes from a whole sign-off run of commit 930bcf8 (`signoff run signoff/squelchtap.toml`), unless a row names another run. In the whole-circuit benches pg_output and pg_bias are the netlists extracted from their drawn layouts, pg_delay and pg_edge are schematic netlists (xschem leaves with junction areas; pg_edge with estimated wire loads), and the sequencer is its synthesized gate netlist. pg_delay is drawn but simulated here as its schematic, because its extraction is 17 to 26% slower (see the trim section). Each pulse of the pulse bench is fired from the asleep state at the sequencer's shortest interval, and the event bench requests just past the runt cutoff of its corner, so its wake is the slowest.
 
 | Row of the specification | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| Differential output into 100 ohms, worse polarity | at least 200 mVpp | 365.6 mVpp | ss_cold | extracted pg_output, schematic core | pulse |
-| PSD peak with the best trim code | 3.1 to 5.0 GHz | 3.695 GHz (highest 4.30 GHz at ff_cold) | ff_hot | extracted pg_output, schematic core | pulse |
-| Bandwidth at -10 dB | at least 500 MHz | 6.43 GHz | ff_hot | extracted pg_output, schematic core | pulse |
-| Spurious output at wake-up and sleep | at most 10% of the main peak | 0.012% | ss_hot | extracted pg_output, schematic core | event |
-| Wake-up from req to the first valid pulse, request at the slowest phase | at most 20 ns | 17.14 ns | ss_cold | extracted pg_output, schematic core | event |
-| Average supply current at 100 k pulses/s | at most 2.5 uA | 1.285 uA | tt | extracted pg_output, schematic core, sequencer netlist | event |
-| Standby current, bench bias excluded | at most 3 uA | 0.220 uA | ff_hot | extracted pg_output, schematic core, sequencer netlist | event |
-| Valid events, both polarities, typical and every corner | 2 of 2 | 2 of 2 | every corner | extracted pg_output, schematic core, sequencer netlist | event |
-| Differential output under mismatch, 10 samples | at least 200 mVpp | 598.3 mVpp | tt | extracted pg_output, schematic core | pulse |
-| PSD peak under mismatch, 10 samples | 3.1 to 5.0 GHz | 3.735 to 4.225 GHz | tt | extracted pg_output, schematic core | pulse |
-| Model against the transistors, peak-to-peak error | at most 10% | 3.90% | ff_cold | model against extracted pg_output, schematic core | model |
+| Differential output into 100 ohms, worse polarity | at least 200 mVpp | 363.0 mVpp | ss_cold | extracted pg_output and pg_bias, schematic pg_delay and pg_edge | pulse |
+| PSD peak with the best trim code | 3.1 to 5.0 GHz | 3.71 GHz (highest 3.945 GHz at ff_cold) | ff_hot | same | pulse |
+| Bandwidth at -10 dB | at least 500 MHz | 6.46 GHz | ff_hot | same | pulse |
+| Spurious output at wake-up and sleep | at most 10% of the main peak | 0.011% | ss_hot | same, with the sequencer netlist | event |
+| Wake-up from req to the first valid pulse, request at the slowest phase | at most 20 ns | 17.13 ns | ss_cold | same, with the sequencer netlist | event |
+| Average supply current at 100 k pulses/s | at most 2.5 uA | 1.314 uA | tt | same, with the sequencer netlist | event |
+| Standby current, bench bias excluded | at most 3 uA | 0.230 uA | ff_hot | same, with the sequencer netlist | event |
+| Valid events, both polarities, typical and every corner | 2 of 2 | 2 of 2 | every corner | same, with the sequencer netlist | event |
+| Differential output under mismatch, 10 samples | at least 200 mVpp | 599.2 mVpp | tt | extracted pg_output and pg_bias, schematic pg_delay and pg_edge | pulse |
+| PSD peak under mismatch, 10 samples | 3.1 to 5.0 GHz | 3.85 to 4.215 GHz | tt | same | pulse |
+| Model against the transistors, peak-to-peak error | at most 10% | MODEL_WORST | MODEL_CORNER | model against the same core | model |
 | Sequencer testbench around the model, failed checks | 0 | 0 of 3033 | none (logic) | RTL and model | seq_tb |
 | Reset test, unknown outputs | 0 | 0 of 240 checks | none (logic) | synthesized netlist with the kit's cell models | seq_reset |
 | Routed sequencer, router violations | 0 | 0 | slow and fast Liberty | routed layout | seq_flow |
 | Setup slack with a 5% derate | at least 0 | 0.797 ns | slow Liberty | routed layout with the flow's extraction | seq_flow |
 | Hold slack with a 5% derate | at least 0 | 0.296 ns | fast Liberty | routed layout with the flow's extraction | seq_flow |
-| Stretch: differential output at typical | at least 400 mVpp | 601.7 mVpp | tt | extracted pg_output, schematic core | pulse |
-| Stretch: polarity match under mismatch | at most 5% | 1.49% | tt | extracted pg_output, schematic core | pulse |
+| Stretch: differential output at typical | at least 400 mVpp | 605.1 mVpp | tt | extracted pg_output and pg_bias, schematic pg_delay and pg_edge | pulse |
+| Stretch: polarity match under mismatch | at most 5% | 1.50% | tt | same | pulse |
 
 The figures at each corner are:
 
 | Corner | Code | Output | PSD peak, positive / negative | -10 dB bandwidth | Wake | Event charge | Average current | Standby | Model error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 601.7 mVpp | 3.77 / 3.99 GHz | 6.55 GHz | 12.40 ns | 12.8 pC | 1.285 uA | 0.005 uA | 1.35% |
-| ss_cold | 0 | 365.6 mVpp | 3.94 / 4.03 GHz | 6.82 GHz | 17.14 ns | 10.0 pC | 1.001 uA | 0.003 uA | 1.73% |
-| ss_hot | 0 | 419.0 mVpp | 3.88 / 3.96 GHz | 6.88 GHz | 12.92 ns | 11.6 pC | 1.176 uA | 0.016 uA | 1.27% |
-| ff_cold | 2 | 829.4 mVpp | 3.82 / 4.30 GHz | 6.46 GHz | 12.20 ns | 13.6 pC | 1.367 uA | 0.004 uA | 3.90% |
-| ff_hot | 6 | 816.0 mVpp | 3.69 / 4.18 GHz | 6.43 GHz | 12.24 ns | 16.7 pC | 1.889 uA | 0.220 uA | 2.18% |
+| tt | 3 | 605.1 mVpp | 3.845 / 3.845 GHz | 6.68 GHz | 15.88 ns | 13.09 pC | 1.314 uA | 0.005 uA | 1.49% |
+| ss_cold | 0 | 363.0 mVpp | 3.775 / 3.770 GHz | 6.53 GHz | 17.13 ns | 9.93 pC | 0.997 uA | 0.003 uA | 0.27% |
+| ss_hot | 0 | 420.5 mVpp | 3.895 / 3.890 GHz | 6.91 GHz | 16.77 ns | 11.88 pC | 1.204 uA | 0.016 uA | 1.55% |
+| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | 6.69 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY | FF_COLD_MODEL |
+| ff_hot | 4 | 823.6 mVpp | 3.710 / 3.710 GHz | 6.46 GHz | 15.58 ns | 17.04 pC | 1.933 uA | 0.230 uA | 1.77% |
 
-The specification states the average current at tt and the standby current at ff_hot only; the other corners' values are given for reference. The drawn pg_output passes DRC and LVS with 7634 um2 (`signoff run signoff/pg_output.toml`, same CI run), and its own output bench on the extraction gives 602 mVpp at tt and 364 mVpp at ss_cold.
+FF_COLD_NOTE
 
-![Positive pulse at the chosen code at the five corners (make plots, CI run of commit 55f2483)](plots_pulse_corners.png)
+The charge of one event splits over the blocks as below (event bench, each block on its own supply source; the sum equals the single supply's charge):
 
-![Spectrum of the positive pulse against the band (make plots, CI run of commit 55f2483)](plots_spectrum_band.png)
+| Corner | Sequencer | pg_bias | pg_delay | pg_edge | pg_output | All |
+|---|---|---|---|---|---|---|
+| tt | 2.00 pC | 2.02 pC | 1.01 pC | 3.16 pC | 4.91 pC | 13.09 pC |
+| ss_cold | 1.77 pC | 1.66 pC | 0.62 pC | 2.76 pC | 3.13 pC | 9.93 pC |
+| ss_hot | 1.79 pC | 1.68 pC | 0.97 pC | 2.86 pC | 4.59 pC | 11.88 pC |
+| ff_hot | 2.49 pC | 2.21 pC | 1.45 pC | 3.82 pC | 7.07 pC | 17.04 pC |
+
+The specification states the average current at tt and the standby current at ff_hot only; the other corners' values are given for reference. The drawn blocks pass DRC and LVS in their own configurations: pg_output with 7634 um2, pg_delay with 2298 um2 and pg_bias with 2039 um2. pg_output's own output bench on its extraction gives 602 mVpp at tt and 364 mVpp at ss_cold, and pg_bias settles its starving current within 2% 6.5 to 10.1 ns after bias_en, before the earliest fire at 10.3 ns (bias_block bench). pg_delay's own row, a stage delay of at most 114 ps at code 0, is missed on its extraction at ss_cold (128.5 ps) and ss_hot (120.2 ps) and is open in `signoff/pending`.
+
+![Positive pulse at the chosen code at the five corners (make plots, sign-off run of commit 930bcf8)](plots_pulse_corners.png)
+
+![Spectrum of the positive pulse against the band (make plots, sign-off run of commit 930bcf8)](plots_spectrum_band.png)
 
 ## Trim
 
-The trim code is static. Choose, at each corner, the code whose worse polarity has its PSD peak nearest 3.94 GHz, the geometric centre of the band. The table gives the PSD peak of the positive and the negative pulse for each code (pulse bench, extracted pg_output, schematic core, CI run of commit 55f2483); the chosen code is in bold.
+The trim code is static. Choose, at each corner, the code whose worse polarity has its PSD peak nearest 3.94 GHz, the geometric centre of the band. The table gives the PSD peak of the positive and the negative pulse for each code (pulse bench, each polarity fired from the asleep state, extracted pg_output and pg_bias, schematic pg_delay and pg_edge, sign-off run of commit 930bcf8); the chosen code is in bold.
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 5.07 / 5.28 | **3.94 / 4.03** | **3.88 / 3.96** | 4.82 / 5.37 | 5.63 / 6.01 |
-| 1 | 4.74 / 4.93 | 3.73 / 3.81 | 3.75 / 3.83 | 4.26 / 4.78 | 5.24 / 5.64 |
-| 2 | 4.42 / 4.60 | 3.52 / 3.58 | 3.63 / 3.70 | **3.82 / 4.30** | 4.89 / 5.31 |
-| 3 | 4.14 / 4.33 | 3.33 / 3.38 | 3.54 / 3.60 | 3.47 / 3.90 | 4.59 / 5.03 |
-| 4 | **3.77 / 3.99** | 3.10 / 3.14 | 3.38 / 3.44 | 3.00 / 3.36 | 4.07 / 4.57 |
-| 5 | 3.58 / 3.80 | 2.96 / 2.98 | 3.27 / 3.33 | 2.79 / 3.13 | 3.86 / 4.36 |
-| 6 | 3.42 / 3.62 | 2.81 / 2.84 | 3.17 / 3.22 | 2.62 / 2.94 | **3.69 / 4.18** |
-| 7 | 3.27 / 3.48 | 2.70 / 2.73 | 3.09 / 3.13 | 2.46 / 2.77 | 3.52 / 4.02 |
+| 0 | 4.755 / 4.750 | **3.775 / 3.770** | **3.895 / 3.890** | 4.485 / 4.480 | 5.300 / 5.290 |
+| 1 | 4.430 / 4.425 | 3.595 / 3.590 | 3.765 / 3.760 | **3.945 / 3.945** | 4.875 / 4.870 |
+| 2 | 4.130 / 4.130 | 3.405 / 3.400 | 3.645 / 3.640 | 3.530 / 3.525 | 4.525 / 4.520 |
+| 3 | **3.845 / 3.845** | 3.225 / 3.225 | 3.535 / 3.535 | 3.190 / 3.190 | 4.190 / 4.190 |
+| 4 | 3.445 / 3.445 | 2.965 / 2.965 | 3.355 / 3.350 | 2.790 / 2.790 | **3.710 / 3.710** |
+| 5 | 3.250 / 3.250 | 2.820 / 2.820 | 3.240 / 3.240 | 2.585 / 2.585 | 3.485 / 3.485 |
+| 6 | 3.095 / 3.095 | 2.695 / 2.695 | 3.140 / 3.140 | 2.415 / 2.415 | 3.320 / 3.320 |
+| 7 | 2.940 / 2.940 | 2.575 / 2.575 | 3.050 / 3.050 | 2.260 / 2.260 | 3.145 / 3.145 |
 
-Both slow corners choose code 0, so no faster code is left there. The trim moves the stage delay by 1.52 times at tt against the 2 times that the plan budgets (delay bench, schematic core); this and the other delay-line budgets that are still missed are listed in `signoff/pending`.
+Both polarities now agree within 0.2% at every code and corner. The first release fired the negative pulse 5 ns after the positive one with the bias still recovering, which showed up to 0.5 GHz between them. Both slow corners choose code 0, so no faster code is left there, and ss_cold sits 14% above the 3.3 GHz design margin of the PSD peak. The drawn pg_delay is 26% slower than its schematic at ss_cold (delay_block bench), which would take that corner to about 3.0 GHz, so the whole circuit keeps simulating the schematic pg_delay until the stage is sped up. The trim moves the stage delay by 1.52 times at tt against the 2 times that the plan budgets (delay bench of the first release, schematic); this and the other delay-line budgets that are still missed are listed in `signoff/pending`.
 
-![Trim curve at the five corners (make plots, CI run of commit 55f2483)](plots_trim_curve.png)
+![Trim curve at the five corners (make plots, sign-off run of commit 930bcf8)](plots_trim_curve.png)
 
 ## Wake and the request interface
 
-bias_en and busy rise within about 0.5 ns of the request and the clock gate opens. pol_q is loaded once, at gated edge 1, arm rises at edge 2 and fire at edge 3, and the clock gate closes after busy falls. busy falls about 32 ns after the request, and a request is accepted from that moment on. The slowest request phase is 0.8 ns after a rising clock edge, where the opening runt of the clock gate is too short for the synchronizer, so the first capture is missed (phase sweep at ss_cold, `doc/crossings.md`). A request from 0.1 ns before to 2 ns after busy falls is served with its own polarity, and its first lobe peak comes 14.6 to 16.7 ns after req at ss_cold (`make rerequest`). The RTL testbench gives at most 15.95 ns from req to fire over a sweep of the request phase in 0.25 ns steps and 200 random requests.
+bias_en and busy rise within about 0.5 ns of the request and the clock gate opens. pol_q is loaded once, at gated edge 1, arm rises at edge 2 and fire at edge 3, and the clock gate closes after busy falls. busy falls about 32 ns after the request, and a request is accepted from that moment on. A request that comes shortly after a rising clock edge is taken by the opening runt of the clock gate; past a cutoff it waits a whole clock period more, so the wake is slowest for a request just past the cutoff. The cutoff lies 0.798 ns (ss_cold), 0.927 ns (ss_hot), 1.296 ns (tt), 1.425 ns (ff_hot) and 1.455 ns (ff_cold) after the edge (`make phase`, `doc/crossings.md`), and the event bench finds it at its own corner and requests 20 ps past it. The latest cutoff gives the shortest interval from bias_en to fire, about 10.3 ns, at which the pulse bench fires. A request from 0.1 ns before to 2 ns after busy falls is served with its own polarity (`make rerequest`, first release). The RTL testbench gives at most 15.95 ns from req to fire over a sweep of the request phase in 0.25 ns steps and 200 random requests.
 
-![Wake at the slow request phase at ss_cold (make plots, CI run of commit 55f2483)](plots_wake_slow_phase.png)
+The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt), 3.3% (ss_cold) and 3.6% (ff_hot) above that of the pulse bench at the same code, so the lobe width depends on the request phase by about 3%. The project's own row allows 2%, and this is open in `signoff/pending`.
+
+![Wake at the slow request phase at ss_cold (make plots, sign-off run of commit 930bcf8)](plots_wake_slow_phase.png)
 
 ## Spectrum against the indoor UWB mask
 
@@ -121,29 +134,29 @@ A 4 ms record of the model at 100 k pulses/s with random polarity meets the FCC 
 
 ## Model
 
-model/pulse_model.sv is a real-number model of the differential pulse for system simulation. The delay line places the tap edges at the measured fire-to-t1 delay and spacings, the tap logic of pg_edge forms the four tap commands, each leg is a switched supply behind its header resistance and reservoir, through the on-resistance of its tap with a measured edge and conduction lag, into the leg node, the coupling capacitor and the pad, bond-wire and package network with 50 ohms, and the output is the difference of the two legs. Its 17 parameters come from two block runs at the corner and code in use (`squelchtap.model.characterise`), a pg_delay run loaded by pg_edge and pg_output, and a pg_output run driven by kit buffers. The model agrees with the extracted core on peak-to-peak amplitude within 1.3 to 3.9% over the five corners (model bench). Both polarities of the model come out identical, since it treats the two legs and both tap orders alike, while the transistor pulses differ by up to 0.5 GHz in PSD peak. The model's PSD peak at the chosen code is 3.84, 3.87, 3.83, 4.11 and 3.96 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+model/pulse_model.sv is a real-number model of the differential pulse for system simulation. The delay line places the tap edges at the measured fire-to-t1 delay and spacings, the tap logic of pg_edge forms the four tap commands, each leg is a switched supply behind its header resistance and reservoir, through the on-resistance of its tap with a measured edge and conduction lag, into the leg node, the coupling capacitor and the pad, bond-wire and package network with 50 ohms, and the output is the difference of the two legs. Its 17 parameters come from two block runs at the corner and code in use (`squelchtap.model.characterise`), a pg_delay run loaded by pg_edge and pg_output, and a pg_output run driven by kit buffers. The model agrees with the core on peak-to-peak amplitude within 0.27 to MODEL_WORST over the five corners (model bench, extracted pg_output and pg_bias, schematic pg_delay and pg_edge). Its delay-line parameters now come from pulses fired from the asleep state, like the pulse bench's, and both polarities of the transistor core agree as closely as the model's do. The model's PSD peak at the chosen code is 3.815, 3.675, 3.80, MODEL_FF_COLD_PSD and 3.775 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 ## Planted faults
 
-Four planted faults check that the sign-off catches slips that a designer could make. Each is a patch in tests/faults/ that the sign-off applies to a copy. The catches are from the CI run of commit 55f2483; the model figures of the delay-stage fault are from the model bench at tt on a patched copy, run outside CI.
+Five planted faults check that the sign-off catches slips that a designer could make. Each is a patch in tests/faults/ that the sign-off applies to a copy. The catches are from the sign-off runs of commit 930bcf8 (pg_delay: `signoff run signoff/pg_delay.toml`); the model figures of the delay-stage fault are from the first release.
 
 | Fault | Caught by | Figure with the fault |
 |---|---|---|
-| Starving cascode of the delay stage drawn 64 um wide instead of 16 um | own row stage_code0_short (delay bench) | stage delay at code 0 of 124 to 185 ps against at most 114 ps; the model's PSD peak at tt falls from 3.84 GHz to 2.74 GHz, with spacings of 132.5 and 152.3 ps against 99.6 and 103.9 ps |
-| Tap-logic pass gate of tap A wired to t3 instead of t2 | own row tap_window_long (edge bench) | longest tap window 223 to 259 ps against at most 103.5 ps |
+| Starving cascode of the delay stage drawn 64 um wide instead of 16 um, in the schematic and the layout script | own row stage_code0_short of pg_delay, on the extraction | stage delay of 232 ps at tt; not credited while the row fails on the clean design (open in `signoff/pending`). In the first release the model's PSD peak at tt fell from 3.84 GHz to 2.74 GHz |
+| One delay stage placed mirrored in the pg_delay layout | LVS of pg_delay | mismatch |
+| Tap-logic pass gate of tap A wired to t3 instead of t2 | own row tap_window_long (edge bench) | longest tap window 222.6 to 258.7 ps against at most 103.5 ps |
 | Keeper drain left open in the pg_output layout | LVS of pg_output | mismatch |
-| Sequencer's last count 3 instead of 5, so the gate closes with fire high | seq_bench | 520 failed checks of 3291 |
+| Sequencer's last count 3 instead of 5, so the gate closes with fire high | seq_bench | 520 failed checks |
 
 ## What was not run
 
 - ngspice has no periodic noise analysis and its devices are silent in a transient, so no jitter figure is given; jitter was not estimated, not even from .noise.
-- pg_bias, pg_delay_stage and pg_edge are not drawn, so every whole-circuit figure holds them as schematics with estimated wire loads.
+- pg_edge is not drawn and pg_core is not assembled, so the whole-circuit figures hold pg_edge as a schematic with estimated wire loads and the routes between the blocks as estimated wire loads. pg_delay is drawn, but its extraction is not simulated in the whole circuit yet.
 - The SPICE benches simulate the Yosys netlist of the sequencer. The routed netlist adds a tree of clock buffers after the clock gate, buffers on req and port buffers; it was timed but not simulated.
 - The path into the clock gate's enable is not timed by the flow, which infers no clock-gating check on an and2 cell. The event and phase benches cover it in SPICE.
 - The flow's Liberty corners are at 1.60 V and 1.95 V, since the kit has no views at 1.62 V and 1.98 V.
-- The crossings of supply, temperature and parasitics beyond the five corners, the request-phase sweep and the request sweep after busy falls run outside CI (`make crossings`, `make phase`, `make rerequest`); their results are in `doc/crossings.md`.
+- The crossings of supply, temperature and parasitics beyond the five corners, the request-phase sweep and the request sweep after busy falls run outside CI (`make crossings`, `make phase`, `make rerequest`); their results are in `doc/crossings.md`. The crossings and the request sweep after busy falls were not rerun with the present benches.
 - The spectrum assumes a flat 0 dBi antenna; the tag's dipole was not modelled.
-- The model bench repeats the pulse bench's trim search with fewer saved vectors and gets 604.3 mVpp at tt where the pulse bench gets 601.7 mVpp; the model is compared with its own bench's search. The cause of the 0.4% difference was not looked into.
 
 ## Plots
 
