@@ -215,10 +215,12 @@ A row whose covering run is not built yet says so, and stands in
        interval (fire 10.3 ns after bias_en, at the latest runt cutoff).
      - ``pulse.psd_positive_ghz``, ``pulse.psd_negative_ghz`` and
        ``pulse.polarity_psd_pct`` at every corner; the polarities now
-       agree within 0.13% (pulse bench at tt, ss_cold and ff_hot, schematic
-       delay line and bias). The project's own row ``search_event_psd``
-       holds the event bench's first event within 2% of its own search at
-       the chosen code (``event.psd_search_shift_pct``, 1.1% at tt).
+       agree within 0.2% at every code and corner (sign-off run of commit
+       930bcf8). The project's own row ``search_event_psd`` holds the event
+       bench's first event within 2% of its own search at the chosen code
+       (``event.psd_search_shift_pct``). It is missed at tt, ss_cold and
+       ff_hot (2.7 to 3.6%), because the first event fires about 16 ns after
+       bias_en and the search 10.3 ns, and stands in ``signoff/pending``.
    * - E2
      - The event bench requested 0.8 ns after a clock edge, which the
        opening runt still takes at tt, ss_hot, ff_cold and ff_hot, so their
@@ -277,7 +279,7 @@ A row whose covering run is not built yet says so, and stands in
      - budget
      - The charge is measured per block first; the goal is at most 10 pC at
        tt at full power after the segmented taps.
-     - ``event.charge_*_pc`` at tt (13.0 pC in all: sequencer 2.0, pg_bias
+     - ``event.charge_*_pc`` at tt (13.1 pC in all: sequencer 2.0, pg_bias
        2.0, pg_delay 1.0, pg_edge 3.2, pg_output 4.9 pC, event bench,
-       schematic core). The per-block budgets belong to the segmented taps
+       extracted pg_output and pg_bias, sign-off run of commit 930bcf8). The per-block budgets belong to the segmented taps
        and stand in ``signoff/pending``.

@@ -28,7 +28,7 @@ The pulse bench fires each polarity in its own transient from the asleep operati
 | ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY |
 | ff_hot | 4 | 823.6 mVpp | 3.710 / 3.710 GHz | 15.58 ns | 17.04 pC | 1.933 uA | 0.230 uA |
 
-Output and PSD peaks are from the pulse bench, the rest from the event bench. Every event gave one pulse of the requested polarity and returned to sleep (2 of 2 at every corner), the request during busy was ignored, and spurious output stayed below 0.02% of the main peak. Under mismatch (10 fixed-seed samples at tt, each at the code found around its predicted one) the output spans 599.2 to 605.6 mVpp, the PSD peak 3.85 to 4.215 GHz at chosen codes 0 to 4, and the peaks of the two polarities match within 1.5%. The model agrees with the core on peak-to-peak amplitude within 0.27 to MODEL_WORST% over the five corners (model bench). The sequencer's testbench around the model gives 0 failures in 3033 checks, the reset test 0 unknown outputs in 240 checks, and the routed sequencer 0 router violations with 0.797 ns of setup and 0.296 ns of hold slack.
+Output and PSD peaks are from the pulse bench, the rest from the event bench. Every event gave one pulse of the requested polarity and returned to sleep (2 of 2 at every corner), the request during busy was ignored, and spurious output stayed below 0.02% of the main peak. Under mismatch (10 fixed-seed samples at tt, each at the code found around its predicted one) the output spans 599.2 to 605.6 mVpp, the PSD peak 3.85 to 4.215 GHz at chosen codes 0 to 4, and the peaks of the two polarities match within 1.5%. The model agrees with the core on peak-to-peak amplitude within 0.27 to 3.48% over the five corners (model bench). The sequencer's testbench around the model gives 0 failures in 3033 checks, the reset test 0 unknown outputs in 240 checks, and the routed sequencer 0 router violations with 0.797 ns of setup and 0.296 ns of hold slack.
 
 The charge of one event at tt splits into 2.00 pC in the sequencer, 2.02 pC in pg_bias, 1.01 pC in pg_delay, 3.16 pC in pg_edge and 4.91 pC in pg_output (event bench, one sense source per block), and the sum equals the single supply's 13.09 pC.
 

@@ -65,7 +65,7 @@ Every figure below comes from a whole sign-off run of commit 930bcf8 (`signoff r
 | Valid events, both polarities, typical and every corner | 2 of 2 | 2 of 2 | every corner | same, with the sequencer netlist | event |
 | Differential output under mismatch, 10 samples | at least 200 mVpp | 599.2 mVpp | tt | extracted pg_output and pg_bias, schematic pg_delay and pg_edge | pulse |
 | PSD peak under mismatch, 10 samples | 3.1 to 5.0 GHz | 3.85 to 4.215 GHz | tt | same | pulse |
-| Model against the transistors, peak-to-peak error | at most 10% | MODEL_WORST | MODEL_CORNER | model against the same core | model |
+| Model against the transistors, peak-to-peak error | at most 10% | 3.48% | ff_cold | model against the same core | model |
 | Sequencer testbench around the model, failed checks | 0 | 0 of 3033 | none (logic) | RTL and model | seq_tb |
 | Reset test, unknown outputs | 0 | 0 of 240 checks | none (logic) | synthesized netlist with the kit's cell models | seq_reset |
 | Routed sequencer, router violations | 0 | 0 | slow and fast Liberty | routed layout | seq_flow |
@@ -81,7 +81,7 @@ The figures at each corner are:
 | tt | 3 | 605.1 mVpp | 3.845 / 3.845 GHz | 6.68 GHz | 15.88 ns | 13.09 pC | 1.314 uA | 0.005 uA | 1.49% |
 | ss_cold | 0 | 363.0 mVpp | 3.775 / 3.770 GHz | 6.53 GHz | 17.13 ns | 9.93 pC | 0.997 uA | 0.003 uA | 0.27% |
 | ss_hot | 0 | 420.5 mVpp | 3.895 / 3.890 GHz | 6.91 GHz | 16.77 ns | 11.88 pC | 1.204 uA | 0.016 uA | 1.55% |
-| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | 6.69 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY | FF_COLD_MODEL |
+| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | 6.69 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY | 3.48% |
 | ff_hot | 4 | 823.6 mVpp | 3.710 / 3.710 GHz | 6.46 GHz | 15.58 ns | 17.04 pC | 1.933 uA | 0.230 uA | 1.77% |
 
 FF_COLD_NOTE
@@ -134,7 +134,7 @@ A 4 ms record of the model at 100 k pulses/s with random polarity meets the FCC 
 
 ## Model
 
-model/pulse_model.sv is a real-number model of the differential pulse for system simulation. The delay line places the tap edges at the measured fire-to-t1 delay and spacings, the tap logic of pg_edge forms the four tap commands, each leg is a switched supply behind its header resistance and reservoir, through the on-resistance of its tap with a measured edge and conduction lag, into the leg node, the coupling capacitor and the pad, bond-wire and package network with 50 ohms, and the output is the difference of the two legs. Its 17 parameters come from two block runs at the corner and code in use (`squelchtap.model.characterise`), a pg_delay run loaded by pg_edge and pg_output, and a pg_output run driven by kit buffers. The model agrees with the core on peak-to-peak amplitude within 0.27 to MODEL_WORST over the five corners (model bench, extracted pg_output and pg_bias, schematic pg_delay and pg_edge). Its delay-line parameters now come from pulses fired from the asleep state, like the pulse bench's, and both polarities of the transistor core agree as closely as the model's do. The model's PSD peak at the chosen code is 3.815, 3.675, 3.80, MODEL_FF_COLD_PSD and 3.775 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+model/pulse_model.sv is a real-number model of the differential pulse for system simulation. The delay line places the tap edges at the measured fire-to-t1 delay and spacings, the tap logic of pg_edge forms the four tap commands, each leg is a switched supply behind its header resistance and reservoir, through the on-resistance of its tap with a measured edge and conduction lag, into the leg node, the coupling capacitor and the pad, bond-wire and package network with 50 ohms, and the output is the difference of the two legs. Its 17 parameters come from two block runs at the corner and code in use (`squelchtap.model.characterise`), a pg_delay run loaded by pg_edge and pg_output, and a pg_output run driven by kit buffers. The model agrees with the core on peak-to-peak amplitude within 0.27 to 3.48% over the five corners (model bench, extracted pg_output and pg_bias, schematic pg_delay and pg_edge). Its delay-line parameters now come from pulses fired from the asleep state, like the pulse bench's, and both polarities of the transistor core agree as closely as the model's do. The model's PSD peak at the chosen code is 3.815, 3.675, 3.80, 4.015 and 3.775 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 ## Planted faults
 
