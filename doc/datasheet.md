@@ -130,7 +130,7 @@ The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt)
 
 ## Spectrum against the indoor UWB mask
 
-A 4 ms record of the model at 100 k pulses/s with random polarity meets the FCC indoor UWB limits (47 CFR 15.517) at every corner, with 13.3 dB of margin on the average mask at ff_hot and 29.4 dB in the GPS bands, taking the power into the 100 ohm load as the EIRP of a 0 dBi antenna (`make spectrum`, model, run of commit 51d508b). The -10 dB band of the port voltage starts near 0.9 GHz, below the 3.1 GHz that the rules ask of the whole transmitter with its antenna; the antenna or a filter in the tag must shape the low side. `doc/spectrum.md` gives the figures at each corner.
+A 4 ms record of the model at 100 k pulses/s with random polarity meets the FCC indoor UWB limits (47 CFR 15.517) at every corner, with 12.4 dB of margin on the average mask at ff_hot and 28.6 dB in the GPS bands, taking the power into the 100 ohm load as the EIRP of a 0 dBi antenna (`make spectrum`, model, run of commit 8f0d660). The transistor pulses at the chosen code give 11.9 dB at ff_hot for either polarity, within 0.6 dB of the model at every corner. The -10 dB band of the port voltage starts near 0.9 GHz, below the 3.1 GHz that the rules ask of the whole transmitter with its antenna; the antenna or a filter in the tag must shape the low side. `doc/spectrum.md` gives the figures at each corner.
 
 ## Model
 
