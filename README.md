@@ -25,14 +25,14 @@ The pulse bench fires each polarity in its own transient from the asleep operati
 | tt | 3 | 605.1 mVpp | 3.845 / 3.845 GHz | 15.88 ns | 13.09 pC | 1.314 uA | 0.005 uA |
 | ss_cold | 0 | 363.0 mVpp | 3.775 / 3.770 GHz | 17.13 ns | 9.93 pC | 0.997 uA | 0.003 uA |
 | ss_hot | 0 | 420.5 mVpp | 3.895 / 3.890 GHz | 16.77 ns | 11.88 pC | 1.204 uA | 0.016 uA |
-| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY |
+| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | 15.51 ns | 13.87 pC | 1.391 uA | 0.004 uA |
 | ff_hot | 4 | 823.6 mVpp | 3.710 / 3.710 GHz | 15.58 ns | 17.04 pC | 1.933 uA | 0.230 uA |
 
-Output and PSD peaks are from the pulse bench, the rest from the event bench. Every event gave one pulse of the requested polarity and returned to sleep (2 of 2 at every corner), the request during busy was ignored, and spurious output stayed below 0.02% of the main peak. Under mismatch (10 fixed-seed samples at tt, each at the code found around its predicted one) the output spans 599.2 to 605.6 mVpp, the PSD peak 3.85 to 4.215 GHz at chosen codes 0 to 4, and the peaks of the two polarities match within 1.5%. The model agrees with the core on peak-to-peak amplitude within 0.27 to 3.48% over the five corners (model bench). The sequencer's testbench around the model gives 0 failures in 3033 checks, the reset test 0 unknown outputs in 240 checks, and the routed sequencer 0 router violations with 0.797 ns of setup and 0.296 ns of hold slack.
+Output and PSD peaks are from the pulse bench, the rest from the event bench. The ff_cold figures of the event and model benches come from `signoff sim signoff/squelchtap.toml event model --corner ff_cold` on commit 8f0d660, because in the sign-off run the code prediction, then eight delay lines side by side in one deck, failed its operating point at ff_cold. The prediction now fires one line with the trim altered between transients. Every event gave one pulse of the requested polarity and returned to sleep (2 of 2 at every corner), the request during busy was ignored, and spurious output stayed below 0.02% of the main peak. Under mismatch (10 fixed-seed samples at tt, each at the code found around its predicted one) the output spans 599.2 to 605.6 mVpp, the PSD peak 3.85 to 4.215 GHz at chosen codes 0 to 4, and the peaks of the two polarities match within 1.5%. The model agrees with the core on peak-to-peak amplitude within 0.27 to 3.48% over the five corners (model bench). The sequencer's testbench around the model gives 0 failures in 3033 checks, the reset test 0 unknown outputs in 240 checks, and the routed sequencer 0 router violations with 0.797 ns of setup and 0.296 ns of hold slack.
 
 The charge of one event at tt splits into 2.00 pC in the sequencer, 2.02 pC in pg_bias, 1.01 pC in pg_delay, 3.16 pC in pg_edge and 4.91 pC in pg_output (event bench, one sense source per block), and the sum equals the single supply's 13.09 pC.
 
-The first event's PSD peak lies 2.7% (tt), 3.3% (ss_cold) and 3.6% (ff_hot) above that of the pulse search at the same code, where the own row allows 2%. The event fires about 16 ns after bias_en, the search 10.3 ns, so the lobe width depends on the request phase by about 3%. This is open in `signoff/pending`.
+The first event's PSD peak lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse search at the same code, where the own row allows 2%. The event fires about 16 ns after bias_en, the search 10.3 ns, so the lobe width depends on the request phase by about 3%. This is open in `signoff/pending`.
 
 ### Drawn blocks
 

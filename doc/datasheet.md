@@ -81,10 +81,10 @@ The figures at each corner are:
 | tt | 3 | 605.1 mVpp | 3.845 / 3.845 GHz | 6.68 GHz | 15.88 ns | 13.09 pC | 1.314 uA | 0.005 uA | 1.49% |
 | ss_cold | 0 | 363.0 mVpp | 3.775 / 3.770 GHz | 6.53 GHz | 17.13 ns | 9.93 pC | 0.997 uA | 0.003 uA | 0.27% |
 | ss_hot | 0 | 420.5 mVpp | 3.895 / 3.890 GHz | 6.91 GHz | 16.77 ns | 11.88 pC | 1.204 uA | 0.016 uA | 1.55% |
-| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | 6.69 GHz | FF_COLD_WAKE | FF_COLD_CHARGE | FF_COLD_AVG | FF_COLD_STANDBY | 3.48% |
+| ff_cold | 1 | 833.7 mVpp | 3.945 / 3.945 GHz | 6.69 GHz | 15.51 ns | 13.87 pC | 1.391 uA | 0.004 uA | 3.48% |
 | ff_hot | 4 | 823.6 mVpp | 3.710 / 3.710 GHz | 6.46 GHz | 15.58 ns | 17.04 pC | 1.933 uA | 0.230 uA | 1.77% |
 
-FF_COLD_NOTE
+The ff_cold figures of the event and model benches come from `signoff sim signoff/squelchtap.toml event model --corner ff_cold` on commit 8f0d660, because in the sign-off run the code prediction, then eight delay lines side by side in one deck, failed its operating point at ff_cold. The prediction now fires one line with the trim altered between transients.
 
 The charge of one event splits over the blocks as below (event bench, each block on its own supply source; the sum equals the single supply's charge):
 
@@ -93,6 +93,7 @@ The charge of one event splits over the blocks as below (event bench, each block
 | tt | 2.00 pC | 2.02 pC | 1.01 pC | 3.16 pC | 4.91 pC | 13.09 pC |
 | ss_cold | 1.77 pC | 1.66 pC | 0.62 pC | 2.76 pC | 3.13 pC | 9.93 pC |
 | ss_hot | 1.79 pC | 1.68 pC | 0.97 pC | 2.86 pC | 4.59 pC | 11.88 pC |
+| ff_cold | 2.26 pC | 1.93 pC | 0.97 pC | 3.49 pC | 5.22 pC | 13.87 pC |
 | ff_hot | 2.49 pC | 2.21 pC | 1.45 pC | 3.82 pC | 7.07 pC | 17.04 pC |
 
 The specification states the average current at tt and the standby current at ff_hot only; the other corners' values are given for reference. The drawn blocks pass DRC and LVS in their own configurations: pg_output with 7634 um2, pg_delay with 2298 um2 and pg_bias with 2039 um2. pg_output's own output bench on its extraction gives 602 mVpp at tt and 364 mVpp at ss_cold, and pg_bias settles its starving current within 2% 6.5 to 10.1 ns after bias_en, before the earliest fire at 10.3 ns (bias_block bench). pg_delay's own row, a stage delay of at most 114 ps at code 0, is missed on its extraction at ss_cold (128.5 ps) and ss_hot (120.2 ps) and is open in `signoff/pending`.
@@ -124,7 +125,7 @@ Both polarities now agree within 0.2% at every code and corner. The first releas
 
 bias_en and busy rise within about 0.5 ns of the request and the clock gate opens. pol_q is loaded once, at gated edge 1, arm rises at edge 2 and fire at edge 3, and the clock gate closes after busy falls. busy falls about 32 ns after the request, and a request is accepted from that moment on. A request that comes shortly after a rising clock edge is taken by the opening runt of the clock gate; past a cutoff it waits a whole clock period more, so the wake is slowest for a request just past the cutoff. The cutoff lies 0.798 ns (ss_cold), 0.927 ns (ss_hot), 1.296 ns (tt), 1.425 ns (ff_hot) and 1.455 ns (ff_cold) after the edge (`make phase`, `doc/crossings.md`), and the event bench finds it at its own corner and requests 20 ps past it. The latest cutoff gives the shortest interval from bias_en to fire, about 10.3 ns, at which the pulse bench fires. A request from 0.1 ns before to 2 ns after busy falls is served with its own polarity (`make rerequest`, first release). The RTL testbench gives at most 15.95 ns from req to fire over a sweep of the request phase in 0.25 ns steps and 200 random requests.
 
-The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt), 3.3% (ss_cold) and 3.6% (ff_hot) above that of the pulse bench at the same code, so the lobe width depends on the request phase by about 3%. The project's own row allows 2%, and this is open in `signoff/pending`.
+The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse bench at the same code, so the lobe width depends on the request phase by about 3%. The project's own row allows 2%, and this is open in `signoff/pending`.
 
 ![Wake at the slow request phase at ss_cold (make plots, sign-off run of commit 930bcf8)](plots_wake_slow_phase.png)
 
