@@ -133,3 +133,7 @@ The drawn pg_bias met its block row (starving current within 2% before the earli
 ## Delay stage slowed by its own layout
 
 The drawn pg_delay takes 128.5 ps a stage at code 0 at ss_cold against 102.3 ps on the schematic, and 96.9 against 80.0 ps at tt (delay_block bench). The extraction adds about 7.2 fF on mid, 6.3 fF on upper and 8.4 fF on each tap per stage, of which a bare generator device with no routing already gives about 12 of 22 fF. Trimming the wiring (a thin bar for upper, the switched supply on the vdd rail, narrower tap wires, stubs in place of straps) saved only about 1.5 fF a node. At about 1.2 ps per fF on mid or upper and 0.9 ps per fF on a tap, the layout alone costs about 24 ps at tt. The stage must be sped up by about 20% at ss_cold before its extraction can stand in the whole-circuit benches, and until then they simulate its schematic.
+
+## Speeding up the drawn delay stage cost the trim range
+
+Removing the extracted wiring capacitance of one node class at a time at ss_cold gave 115.8 ps without that of mid, 120.8 ps without that of upper and 110.9 ps without that of the taps, against 128.5 ps with all of it (delay_block bench). At ss_cold the tap starts to rise only once mid is below about 0.5 V, when the cascode, switch and source device all run in triode, so the slow tail of mid sets the restoring edge. An hvt reset pfet changed nothing (128.1 ps). A 2 um reset pfet, a 1 um restoring nfet and a 72 um source in 144 fingers brought the extraction to 104.9 ps at ss_cold and 63.7 ps at ff_hot at code 0, inside the 114 ps row at every corner. The codes then span only 63.2 to 74.3 ps at ff_hot (1.18 times), which at the PSD peak times spacing of 0.377 seen at ff_hot puts every code above 5.0 GHz, so that change was not taken. The stage must gain speed at the slow corners without losing its starved share, which the budgets in `signoff/pending` already ask for. Note that a reset pfet narrower than 4 um must hang from the channel in `layout/pg_delay.tcl`, like the precharge pfet: standing on the rail, its gate bar misses the input spine and lands on vdd, and the first runs of narrow reset devices simulated layouts that did not match their schematics.
