@@ -137,3 +137,7 @@ The drawn pg_delay takes 128.5 ps a stage at code 0 at ss_cold against 102.3 ps 
 ## Speeding up the drawn delay stage cost the trim range
 
 Removing the extracted wiring capacitance of one node class at a time at ss_cold gave 115.8 ps without that of mid, 120.8 ps without that of upper and 110.9 ps without that of the taps, against 128.5 ps with all of it (delay_block bench). At ss_cold the tap starts to rise only once mid is below about 0.5 V, when the cascode, switch and source device all run in triode, so the slow tail of mid sets the restoring edge. An hvt reset pfet changed nothing (128.1 ps). A 2 um reset pfet, a 1 um restoring nfet and a 72 um source in 144 fingers brought the extraction to 104.9 ps at ss_cold and 63.7 ps at ff_hot at code 0, inside the 114 ps row at every corner. The codes then span only 63.2 to 74.3 ps at ff_hot (1.18 times), which at the PSD peak times spacing of 0.377 seen at ff_hot puts every code above 5.0 GHz, so that change was not taken. The stage must gain speed at the slow corners without losing its starved share, which the budgets in `signoff/pending` already ask for. Note that a reset pfet narrower than 4 um must hang from the channel in `layout/pg_delay.tcl`, like the precharge pfet: standing on the rail, its gate bar misses the input spine and lands on vdd, and the first runs of narrow reset devices simulated layouts that did not match their schematics.
+
+## Pulse search slower than the first event
+
+With each polarity fired from the asleep state at the sequencer's shortest interval, the event bench's first event peaked 2.4 to 3.6% above the pulse search at the same code at four corners, against the 2% that the project's own row allows. The pulse deck at tt and code 3, fired 10.3, 16 and 30 ns after bias_en, gives 3.845, 4.005 and 4.015 GHz (tap spacings 99.4/105.3, 96.1/101.2 and 95.9/101.0 ps), so the delay line and its bias are still settling at the earliest fire. This is the bias wake budget that is missed (the starving current within 2% in 6 ns), seen on the pulse. No fix is in yet, and the row stands in `signoff/pending`.
