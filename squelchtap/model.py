@@ -52,8 +52,8 @@ DELAY_VECTORS = "v(fire) v(t1) v(t2) v(t3) v(tap_a) v(tap_b) v(tap_c) v(tap_d)"
 def delay_deck(context, code):
     """pg_bias and pg_delay at one trim code, loaded by pg_edge and pg_output, fired once per polarity from the asleep state."""
     vdd = context.vdd
-    runs = "\n".join(f"alter @vpol[dc] = {polarity * vdd:g}\ntran {pulse.MAX_STEP:.4g} {DELAY_STOP:.4g}\n"
-                     f"wrdata delay_{name}.txt {DELAY_VECTORS}\ndestroy all" for polarity, name in pulse.POLARITIES.items())
+    runs = "\n".join(pulse.rerun(vdd, DELAY_VECTORS, DELAY_STOP, f"delay_{name}.txt", polarity=polarity)
+                     for polarity, name in pulse.POLARITIES.items())
     return f"""{pulse.preamble(context, f"pg_delay block at trim code {code}", (), code, ["spice/pg_delay.spice"], BENCH_CELLS)}
 * Wake, arm and fire through kit buffers as the sequencer orders them
 {pulse.driver("en", "bias_en", pulse.pwl([(0, 0), (pulse.WAKE_AT, 1)], vdd))}

@@ -113,6 +113,17 @@ def supply_vectors(blocks):
     return ["i(vsupply)"] + [f"i(vsense_{block})" for block in blocks]
 
 
+def rerun(vdd, saved, stop, table, code=None, polarity=None):
+    """Control lines of one more transient from a fresh operating point, with the trim pins or pol_q set first."""
+    lines = []
+    if code is not None:
+        lines += [f"alter @vtrim{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(code_bits(code))]
+    if polarity is not None:
+        lines.append(f"alter @vpol[dc] = {polarity * vdd:g}")
+    lines += [f"tran {MAX_STEP:.4g} {stop:.4g}", f"wrdata {table} {saved}", "destroy all"]
+    return "\n".join(lines)
+
+
 # Pulse deck
 
 def core_deck(context, runs, name, with_gates=True):
@@ -122,13 +133,8 @@ def core_deck(context, runs, name, with_gates=True):
     """
     vdd = context.vdd
     saved = saved_vectors(with_gates)
-    blocks = []
-    for code, polarity in runs:
-        lines = [f"alter @vtrim{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(code_bits(code))]
-        lines += [f"alter @vpol[dc] = {polarity * vdd:g}", f"tran {MAX_STEP:.4g} {STOP:.4g}",
-                  f"wrdata {table_name(name, code, polarity)} {saved}", "destroy all"]
-        blocks.append("\n".join(lines))
-    control = "\n".join(blocks)
+    control = "\n".join(rerun(vdd, saved, STOP, table_name(name, code, polarity), code, polarity)
+                        for code, polarity in runs)
     return f"""{preamble(context, "pg_core pulse bench", CORE_BLOCKS, 0, ["spice/pg_delay.spice", "spice/pg_core.spice"])}
 * Wake, arm and fire through kit buffers; pol_q is static for each transient
 {driver("en", "bias_en", pwl([(0, 0), (WAKE_AT, 1)], vdd))}
@@ -258,11 +264,7 @@ def delay_deck(context):
     """
     vdd = context.vdd
     saved = "v(t1) v(t2) v(t3)"
-    runs = []
-    for code in CODES:
-        lines = [f"alter @vtrim{bit}[dc] = {level * vdd:g}" for bit, level in enumerate(code_bits(code))]
-        lines += [f"tran {MAX_STEP:.4g} {FIRE_AT + 1.5e-9:.4g}", f"wrdata lines_code{code}.txt {saved}", "destroy all"]
-        runs.append("\n".join(lines))
+    runs = [rerun(vdd, saved, FIRE_AT + 1.5e-9, f"lines_code{code}.txt", code) for code in CODES]
     newline = "\n"
     return f"""{preamble(context, "delay line at every trim code", (), 0, ["spice/pg_delay.spice"])}
 * Wake, arm and fire through kit buffers
