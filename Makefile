@@ -107,7 +107,8 @@ rerequest: build
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,tt_1v62,tt_1v98,tt_cold,tt_hot,ss_cold_low_rc,ff_hot_high_rc
 crossings: build
 	@mkdir -p build/crossings
-	-signoff sim benches/crossings.toml bias delay edge pulse event --corner $(CROSSINGS) --samples 0 --out build/crossings/core 2>&1 | tee build/crossings/core.log
+	-signoff sim benches/crossings.toml edge pulse event --corner $(CROSSINGS) --samples 0 --out build/crossings/core 2>&1 | tee build/crossings/core.log
+	-signoff sim benches/crossings.toml bias delay --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings/budgets 2>&1 | tee build/crossings/budgets.log
 	-signoff sim benches/crossings_output.toml output --corner $(CROSSINGS) --out build/crossings/output 2>&1 | tee build/crossings/output.log
 
 clean:
