@@ -32,7 +32,7 @@ Output and PSD peaks are from the pulse bench, the rest from the event bench. Th
 
 The charge of one event at tt splits into 2.00 pC in the sequencer, 2.02 pC in pg_bias, 1.01 pC in pg_delay, 3.16 pC in pg_edge and 4.91 pC in pg_output (event bench, one sense source per block), and the sum equals the single supply's 13.09 pC.
 
-The first event's PSD peak lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse search at the same code, where the own row allows 2%. The event fires about 16 ns after bias_en, the search 10.3 ns, so the lobe width depends on the request phase by about 3%. The same pulse deck at tt and code 3 gives 3.845 GHz fired 10.3 ns after bias_en, 4.005 GHz at 16 ns and 4.015 GHz at 30 ns, so the delay line and its bias are still 3 to 4% slow at the earliest fire. This is open in `signoff/pending`.
+The first event's PSD peak lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse search at the same code, where the own row allows 2%. The event fires about 16 ns after bias_en, the search 10.3 ns, so the lobe width depends on the request phase by about 3%. The same pulse deck at tt and code 3 gives 3.845 GHz fired 10.3 ns after bias_en, 4.005 GHz at 16 ns and 4.015 GHz at 30 ns, so the delay line and its bias are still 3 to 4% slow at the earliest fire, where vcn is 74 mV below its settled 1.481 V (tt). This is open in `signoff/pending`.
 
 ### Drawn blocks
 

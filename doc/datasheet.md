@@ -125,7 +125,7 @@ Both polarities now agree within 0.2% at every code and corner. The first releas
 
 bias_en and busy rise within about 0.5 ns of the request and the clock gate opens. pol_q is loaded once, at gated edge 1, arm rises at edge 2 and fire at edge 3, and the clock gate closes after busy falls. busy falls about 32 ns after the request, and a request is accepted from that moment on. A request that comes shortly after a rising clock edge is taken by the opening runt of the clock gate; past a cutoff it waits a whole clock period more, so the wake is slowest for a request just past the cutoff. The cutoff lies 0.798 ns (ss_cold), 0.927 ns (ss_hot), 1.296 ns (tt), 1.425 ns (ff_hot) and 1.455 ns (ff_cold) after the edge (`make phase`, `doc/crossings.md`), and the event bench finds it at its own corner and requests 20 ps past it. The latest cutoff gives the shortest interval from bias_en to fire, about 10.3 ns, at which the pulse bench fires. A request from 0.1 ns before to 2 ns after busy falls is served with its own polarity (`make rerequest`, first release). The RTL testbench gives at most 15.95 ns from req to fire over a sweep of the request phase in 0.25 ns steps and 200 random requests.
 
-The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse bench at the same code, so the lobe width depends on the request phase by about 3%. The same pulse deck at tt and code 3 gives 3.845 GHz fired 10.3 ns after bias_en, 4.005 GHz at 16 ns and 4.015 GHz at 30 ns, so the delay line and its bias are still 3 to 4% slow at the earliest fire. The project's own row allows 2%, and this is open in `signoff/pending`.
+The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse bench at the same code, so the lobe width depends on the request phase by about 3%. The same pulse deck at tt and code 3 gives 3.845 GHz fired 10.3 ns after bias_en, 4.005 GHz at 16 ns and 4.015 GHz at 30 ns, so the delay line and its bias are still 3 to 4% slow at the earliest fire, where vcn is 74 mV below its settled 1.481 V (tt). The project's own row allows 2%, and this is open in `signoff/pending`.
 
 ![Wake at the slow request phase at ss_cold (make plots, sign-off run of commit 930bcf8)](plots_wake_slow_phase.png)
 

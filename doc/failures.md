@@ -140,4 +140,4 @@ Removing the extracted wiring capacitance of one node class at a time at ss_cold
 
 ## Pulse search slower than the first event
 
-With each polarity fired from the asleep state at the sequencer's shortest interval, the event bench's first event peaked 2.4 to 3.6% above the pulse search at the same code at four corners, against the 2% that the project's own row allows. The pulse deck at tt and code 3, fired 10.3, 16 and 30 ns after bias_en, gives 3.845, 4.005 and 4.015 GHz (tap spacings 99.4/105.3, 96.1/101.2 and 95.9/101.0 ps), so the delay line and its bias are still settling at the earliest fire. This is the bias wake budget that is missed (the starving current within 2% in 6 ns), seen on the pulse. No fix is in yet, and the row stands in `signoff/pending`.
+With each polarity fired from the asleep state at the sequencer's shortest interval, the event bench's first event peaked 2.4 to 3.6% above the pulse search at the same code at four corners, against the 2% that the project's own row allows. The pulse deck at tt and code 3, fired 10.3, 16 and 30 ns after bias_en, gives 3.845, 4.005 and 4.015 GHz (tap spacings 99.4/105.3, 96.1/101.2 and 95.9/101.0 ps), so the delay line and its bias are still settling at the earliest fire. vcn is the slow node: 1.407 V at the earliest fire against 1.481 V settled, while vbn (0.855 V) and the restoring supply (1.8 V) have settled. At code 0 the stage delay is set by the tail of the mid fall, when the cascode and the stack below it run in triode, so a low vcn slows the stage. The block row of pg_bias holds the starving current with the probe's drain at vdd/2, where the cascode is saturated and vcn hardly matters, so it did not see this. No fix is in yet, and the row stands in `signoff/pending`.
