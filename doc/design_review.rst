@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification, its locked limits and the plan (rows R1 to R6). A second
 reading of the plan added case S1. A review of the first circuit and of the
 revised delay line added rows D1 to D6, and a review of the first release
-and of the plan for the second added rows E1 to E7. Each row gives the failing case, its
+and of the plan for the second added rows E1 to E7, and a reading of
+the datasheet added row E8. Each row gives the failing case, its
 severity, the fix that the design carries and the test or run that covers it.
 A row whose covering run is not built yet says so, and stands in
 ``signoff/pending``.
@@ -283,3 +284,10 @@ A row whose covering run is not built yet says so, and stands in
        2.0, pg_delay 1.0, pg_edge 3.2, pg_output 4.9 pC, event bench,
        extracted pg_output and pg_bias, sign-off run of commit 930bcf8). The per-block budgets belong to the segmented taps
        and stand in ``signoff/pending``.
+   * - E8
+     - A request soon after power-up, while the bias input still charges
+       vbn, gives no pulse.
+     - major
+     - The datasheet states a 1 us wait after power-up and after ibias
+       first flows.
+     - No run; the wait follows from vbn's capacitance.

@@ -16,7 +16,7 @@ bias_en also switches the supply of the delay stages' restoring pull-ups inside 
 
 ## Results
 
-The figures below come from a whole sign-off run of the design at commit 930bcf8 (`signoff run signoff/squelchtap.toml -j 6`, six runs sharing eight cores), and the bench and corner that made each one are named beside it. In every whole-circuit bench pg_output and pg_bias are the netlists extracted from their drawn layouts (Magic, with coupling capacitance), pg_delay and pg_edge are schematic netlists (xschem leaves with junction areas; pg_edge with estimated wire loads, pg_delay without any), and the sequencer is the synthesized gate netlist converted to SPICE. pg_delay is drawn too, but its extraction is 17 to 26% slower than its schematic, so the whole circuit still simulates the schematic (see below and `signoff/pending`). The datasheet, `doc/datasheet.md`, gives every row of the specification with its worst corner, the trim table and the plots. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
+The figures below come from a whole sign-off run of the design at commit 930bcf8 (`signoff run signoff/squelchtap.toml -j 6`, six runs sharing eight cores), and the bench and corner that made each one are named beside it. In every whole-circuit bench pg_output and pg_bias are the netlists extracted from their drawn layouts (Magic, with coupling capacitance), pg_delay and pg_edge are schematic netlists (xschem leaves with junction areas; pg_edge with estimated wire loads, pg_delay without any), and the sequencer is the synthesized gate netlist converted to SPICE. pg_delay is drawn too, but its extraction is 17 to 26% slower than its schematic, so the whole circuit still simulates the schematic (see below and `signoff/pending`). With the drawn pg_delay the PSD peak at ss_cold falls below 3.1 GHz at every code, so the specification's PSD row fails there. The datasheet, `doc/datasheet.md`, gives every row of the specification with its worst corner, the trim table and the plots. `signoff sim signoff/squelchtap.toml BENCH --corner CORNER` repeats a bench.
 
 The pulse bench fires each polarity in its own transient from the asleep operating point, with bias_en, arm and fire at the sequencer's shortest interval (fire 10.3 ns after bias_en). It runs all eight codes at each corner for the trim table. The event bench finds the request phase at which the opening runt of the clock gate stops taking a request at its own corner, requests 20 ps past it, so its wake is the slowest, and feeds each block from its own supply so that it can give the charge of each.
 

@@ -15,7 +15,7 @@ The locked corners pair slow transistors with the low supply and fast ones with 
 
 ## Whole circuit and core blocks
 
-These figures come from `signoff sim benches/crossings.toml bias delay edge pulse event --corner CROSSINGS --samples 0`, the core part of `make crossings`, on the first release. pg_output is its extracted netlist, and the rest of the core is schematic. That release's pulse bench fired both polarities in one transient with bias_en high, and its event bench requested 0.8 ns after a clock edge, so the negative PSD peaks and the wake below are those of the old bench states. The crossings were not rerun with the present benches. Every row of the specification that these benches feed was met at every crossing, as were the project's own rows.
+These figures come from `signoff sim benches/crossings.toml bias delay edge pulse event --corner CROSSINGS --samples 0`, the core part of `make crossings`, on the first release. pg_output is its extracted netlist, and the rest of the core is schematic. That release's pulse bench fired both polarities in one transient with bias_en high, and its event bench requested 0.8 ns after a clock edge, so the negative PSD peaks and the wake below are those of the old bench states. The crossings were not rerun with the present benches. Every row of the specification that these benches feed was met at every crossing, as were the project's own rows, with the schematic pg_delay; with the drawn one the PSD peak at ss_cold_low_rc falls below 3.1 GHz, as at ss_cold (not run: that crossing's delay line has the transistors, supply and temperature of ss_cold).
 
 | Crossing | Trim code | Output | PSD peak, positive / negative | Valid events | Wake | Average current | Standby |
 |---|---|---|---|---|---|---|---|

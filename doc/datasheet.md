@@ -28,7 +28,7 @@ squelchtap-pulser is an impulse-radio UWB pulse generator IP for SKY130 (sky130A
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 250 MHz, free-running; while asleep it reaches only the static clock gate |
-| rst_n | input | Asynchronous reset, active low |
+| rst_n | input | Asynchronous reset, active low. After power-up, and after ibias first flows, vbn charges from the bias input alone, and a request before it has settled gives no pulse: send the first request at least 1 us after vdd is up and ibias flows (see Wake and the request interface) |
 | req | input | Pulse request; a rising edge while busy is low starts one event, and rising edges while busy is high are ignored; high for at least 1 ns |
 | pol | input | Polarity of the requested pulse (0 positive, 1 negative); stable 1 ns around the rising edge of req |
 | trim[2:0] | input | Static delay trim, CMOS levels; code 0 gives the shortest lobes |
@@ -56,7 +56,7 @@ Every figure below comes from a whole sign-off run of commit 930bcf8 (`signoff r
 | Row of the specification | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
 | Differential output into 100 ohms, worse polarity | at least 200 mVpp | 363.0 mVpp | ss_cold | extracted pg_output and pg_bias, schematic pg_delay and pg_edge | pulse |
-| PSD peak with the best trim code | 3.1 to 5.0 GHz | 3.71 GHz (highest 3.945 GHz at ff_cold) | ff_hot | same | pulse |
+| PSD peak with the best trim code | 3.1 to 5.0 GHz | fails at ss_cold with the drawn pg_delay (about 3.0 GHz at code 0); 3.71 GHz at ff_hot with its schematic | ss_cold; ff_hot | same, and the drawn pg_delay's stage delay for the ss_cold estimate | pulse; delay_block |
 | Bandwidth at -10 dB | at least 500 MHz | 6.46 GHz | ff_hot | same | pulse |
 | Spurious output at wake-up and sleep | at most 10% of the main peak | 0.011% | ss_hot | same, with the sequencer netlist | event |
 | Wake-up from req to the first valid pulse, request at the slowest phase | at most 20 ns | 17.13 ns | ss_cold | same, with the sequencer netlist | event |
@@ -117,13 +117,15 @@ The trim code is static. Choose, at each corner, the code whose worse polarity h
 | 6 | 3.095 / 3.095 | 2.695 / 2.695 | 3.140 / 3.140 | 2.415 / 2.415 | 3.320 / 3.320 |
 | 7 | 2.940 / 2.940 | 2.575 / 2.575 | 3.050 / 3.050 | 2.260 / 2.260 | 3.145 / 3.145 |
 
-Both polarities now agree within 0.2% at every code and corner. The first release fired the negative pulse 5 ns after the positive one with the bias still recovering, which showed up to 0.5 GHz between them. Both slow corners choose code 0, so no faster code is left there, and ss_cold sits 14% above the 3.3 GHz design margin of the PSD peak. The drawn pg_delay is 26% slower than its schematic at ss_cold (delay_block bench), which would take that corner to about 3.0 GHz, so the whole circuit keeps simulating the schematic pg_delay until the stage is sped up. The trim moves the stage delay by 1.52 times at tt against the 2 times that the plan budgets (delay bench of the first release, schematic); this and the other delay-line budgets that are still missed are listed in `signoff/pending`.
+Both polarities now agree within 0.2% at every code and corner. The first release fired the negative pulse 5 ns after the positive one with the bias still recovering, which showed up to 0.5 GHz between them. Both slow corners choose code 0, so no faster code is left there, and ss_cold sits 14% above the 3.3 GHz design margin of the PSD peak. The drawn pg_delay is 26% slower than its schematic at ss_cold (delay_block bench), which takes that corner to about 3.0 GHz, below the band, so the PSD row fails at ss_cold with the drawn pg_delay, and the whole circuit keeps simulating the schematic pg_delay until the stage is sped up. The trim moves the stage delay by 1.52 times at tt against the 2 times that the plan budgets (delay bench of the first release, schematic); this and the other delay-line budgets that are still missed are listed in `signoff/pending`.
 
 ![Trim curve at the five corners (make plots, sign-off run of commit 930bcf8)](plots_trim_curve.png)
 
 ## Wake and the request interface
 
 bias_en and busy rise within about 0.5 ns of the request and the clock gate opens. pol_q is loaded once, at gated edge 1, arm rises at edge 2 and fire at edge 3, and the clock gate closes after busy falls. busy falls about 32 ns after the request, and a request is accepted from that moment on. A request that comes shortly after a rising clock edge is taken by the opening runt of the clock gate; past a cutoff it waits a whole clock period more, so the wake is slowest for a request just past the cutoff. The cutoff lies 0.798 ns (ss_cold), 0.927 ns (ss_hot), 1.296 ns (tt), 1.425 ns (ff_hot) and 1.455 ns (ff_cold) after the edge (`make phase`, `doc/crossings.md`), and the event bench finds it at its own corner and requests 20 ps past it. The latest cutoff gives the shortest interval from bias_en to fire, about 10.3 ns, at which the pulse bench fires. A request from 0.1 ns before to 2 ns after busy falls is served with its own polarity (`make rerequest`, first release). The RTL testbench gives at most 15.95 ns from req to fire over a sweep of the request phase in 0.25 ns steps and 200 random requests.
+
+After power-up, and after ibias first flows, vbn charges from the 10 uA bias input alone. A request before vbn has settled gives no pulse, while busy rises and falls as for any event, so nothing at the ports shows the loss. The capacitance on vbn is about 2.5 pF: 1.41 pF of gate in pg_bias (1.33 pF in the 8/20 um reservoir, 0.08 pF in the mirror copies), 0.80 pF in the four 48/0.5 um sources of pg_delay, and the 0.25 pF of pin and line on ibias, which pg_bias joins to vbn. The gate figures take the full oxide capacitance of 8.3 fF/um2 (4.15 nm oxide). Charging it to the settled vbn of 0.855 V (tt, code 3, pulse deck; `doc/failures.md`) takes 2.5 pF x 0.855 V / 10 uA = 0.21 us, and even to the highest supply of 1.98 V it takes 0.49 us. The last part of the charge is slower, because the reference diode takes a growing share of the bias current as vbn nears its settled value. Send the first request at least 1 us after vdd is up and ibias flows. rst_n may be released earlier, since the sequencer does not depend on vbn.
 
 The PSD peak of the first event, fired about 16 ns after bias_en, lies 2.7% (tt), 3.3% (ss_cold), 2.4% (ff_cold) and 3.6% (ff_hot) above that of the pulse bench at the same code, so the lobe width depends on the request phase by about 3%. The same pulse deck at tt and code 3 gives 3.845 GHz fired 10.3 ns after bias_en, 4.005 GHz at 16 ns and 4.015 GHz at 30 ns, so the delay line and its bias are still 3 to 4% slow at the earliest fire, where vcn is 74 mV below its settled 1.481 V (tt). The project's own row allows 2%, and this is open in `signoff/pending`.
 

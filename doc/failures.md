@@ -100,7 +100,7 @@ With the second reworked line the second event of the event bench, 40 ns after t
 
 ## Trim range and corner spread still short after three attempts
 
-Three designs of the delay stage were tried against the plan's budgets of at least 2 for code 7 over code 0 at tt and at most 1.5 for the corner spread at one code (delay bench, schematic core). The first rework, with a ratioed restoring stage and a trim over 8.5 times in current, reached 2.37 at tt but spread 4.4 at code 7 (ff_cold 455 ps against ss_hot 104 ps). The second, with a plain restoring inverter, gave 1.55 at tt (75.6 and 116.9 ps) and, with a 16 um pull-up and a 12 um switch, 1.81. The third, with the stronger reset that the pulse bench needs, gives 1.52 at tt and a spread of 1.58 at code 0 (ss_cold 104.0 ps over ff_hot 65.7 ps) and 1.50 at code 7. The unstarved part of the stage (54 ps at tt, 73 ps at ss_cold) sets both, and the restoring delay follows the slope of the mid ramp, so it shrinks only as the inverse square root of the starving current. The best figures stand in `signoff/pending`. Every corner still has a code whose PSD peaks of both polarities lie in band (3.69 to 4.30 GHz, pulse bench, sign-off run), although both slow corners sit at code 0 with no faster code left.
+Three designs of the delay stage were tried against the plan's budgets of at least 2 for code 7 over code 0 at tt and at most 1.5 for the corner spread at one code (delay bench, schematic core). The first rework, with a ratioed restoring stage and a trim over 8.5 times in current, reached 2.37 at tt but spread 4.4 at code 7 (ff_cold 455 ps against ss_hot 104 ps). The second, with a plain restoring inverter, gave 1.55 at tt (75.6 and 116.9 ps) and, with a 16 um pull-up and a 12 um switch, 1.81. The third, with the stronger reset that the pulse bench needs, gives 1.52 at tt and a spread of 1.58 at code 0 (ss_cold 104.0 ps over ff_hot 65.7 ps) and 1.50 at code 7. The unstarved part of the stage (54 ps at tt, 73 ps at ss_cold) sets both, and the restoring delay follows the slope of the mid ramp, so it shrinks only as the inverse square root of the starving current. The best figures stand in `signoff/pending`. Every corner still has a code whose PSD peaks of both polarities lie in band with the schematic pg_delay (3.69 to 4.30 GHz, pulse bench, sign-off run), although both slow corners sit at code 0 with no faster code left.
 
 ## Stale polarity on a request just after busy fell
 
